@@ -1,0 +1,48 @@
+# tsuga: build, benches and sign-off
+
+VENV ?= build/venv
+PYTHON3 ?= /usr/bin/python3
+PYTHON := $(abspath $(VENV))/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/tsuga.toml
+SIM := build/sim
+
+.PHONY: all venv test unit signoff sim-whole specific-current rppd-noise clean
+
+all: rtl
+
+include mk/logic.mk
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+unit: venv
+	$(PYTHON) -m pytest -q tests/test_*.py
+
+# The whole check that CI runs
+test: all venv unit signoff
+
+signoff: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run $(CONFIG)
+
+# Main job: the macro trims itself and amplifies a 100 kHz tone, typical corner
+sim-whole: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# Kit-level measurements outside sign-off, plain ngspice at the typical corner
+$(SIM)/.spiceinit: mk/spiceinit
+	@mkdir -p $(SIM)
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g; s|@ROOT@|$(CURDIR)|g' $< > $@
+
+specific-current: $(SIM)/.spiceinit
+	cd $(SIM) && ngspice -b $(CURDIR)/benches/specific_current.sp | grep -E '^(nmos|pmos)'
+
+rppd-noise: $(SIM)/.spiceinit
+	cd $(SIM) && ngspice -b $(CURDIR)/benches/rppd_noise.sp | grep -E '^(onoise|expected)'
+
+clean:
+	rm -rf build

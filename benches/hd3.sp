@@ -1,0 +1,31 @@
+* tsuga hd3: third harmonic at 1 MHz and 0.8 Vppd out
+.include spice/tsuga.sp
+.include benches/next_stage.inc
+
+vinp srcp half dc 0 ac 0.5 sin(0 0.05 1meg)
+vinn srcn half dc 0 ac -0.5 sin(0 -0.05 1meg)
+rsp srcp inp 100
+rsn srcn inn 100
+
+xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+
+.control
+set num_threads=1
+option method=gear reltol=1e-5
+
+* input amplitude for 0.8 Vppd out, from the gain at 1 MHz
+ac lin 1 1meg 1meg
+let gain_1m = mag(v(outp)-v(outn))
+let peak = 0.2/gain_1m
+let input_vppd = 4*peak
+echo "input_vppd = $&input_vppd"
+alter @vinp[sin] = [ 0 $&peak 1meg ]
+let negpeak = -peak
+alter @vinn[sin] = [ 0 $&negpeak 1meg ]
+
+tran 1n 6u 0 1n
+linearize v(outp) v(outn)
+let vod = v(outp)-v(outn)
+wrdata hd3_vod.txt vod
+.endc
+.end

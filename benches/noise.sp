@@ -1,0 +1,19 @@
+* tsuga noise: input-referred over 0.1 to 2.5 MHz
+.include spice/tsuga.sp
+.include benches/next_stage.inc
+
+* differential input on one source, so input referral is to the differential input
+vinp srcp half dc 0 ac 1
+rsp srcp inp 100
+rsn half inn 100
+
+xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+
+.control
+set num_threads=1
+noise v(outp,outn) vinp dec 50 100k 2.5meg
+setplot noise2
+let in_uvrms = inoise_total*1e6
+echo "in_uvrms = $&in_uvrms"
+.endc
+.end

@@ -1,0 +1,58 @@
+* tsuga whole: the macro trims itself, then amplifies a 100 kHz tone
+.include spice/tsuga.sp
+.include benches/next_stage.inc
+
+* tester sequence: reset, trim with the inputs at the common mode, then a tone at 10 us
+vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vtrim trim_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 9u {vdd} 9.002u 0)
+vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 8)
+vload code_load 0 0
+
+vinp srcp half dc 0 sin(0 0.05 100k 10u)
+vinn srcn half dc 0 sin(0 -0.05 100k 10u)
+rsp srcp inp 100
+rsn srcn inn 100
+
+xdut inp inn outp outn ibias clk trim_en rst_n code_load 0 0 0 0 0 code0 code1 code2 code3 code4 done limit vdd 0 tsuga
+
+.control
+set num_threads=1
+option method=gear
+tran 5n 40u 0 5n
+
+* code and flags at the end of the trim
+meas tran c0 find v(code0) at=9.5u
+meas tran c1 find v(code1) at=9.5u
+meas tran c2 find v(code2) at=9.5u
+meas tran c3 find v(code3) at=9.5u
+meas tran c4 find v(code4) at=9.5u
+meas tran d find v(done) at=9.5u
+meas tran lim find v(limit) at=9.5u
+let half_vdd = 0.5*v(vdd)[0]
+let magnitude = (c0 gt half_vdd) + 2*(c1 gt half_vdd) + 4*(c2 gt half_vdd) + 8*(c3 gt half_vdd)
+let code = magnitude*(1 - 2*(c4 lt half_vdd))
+let done_flag = d gt half_vdd
+let limit_flag = lim gt half_vdd
+echo "code = $&code"
+echo "done = $&done_flag"
+echo "limit = $&limit_flag"
+
+* offset after trim, input-referred with the nominal gain of 4
+let vod = v(outp)-v(outn)
+meas tran out_offset avg vod from=9.3u to=9.9u
+let residual_mv = out_offset/4*1000
+echo "residual_mv = $&residual_mv"
+
+* Last two periods of the tone for the gain. Without done the records are not written,
+* so a trim that never finished cannot pass as a gain figure.
+if done_flag gt 0.5
+  linearize v(outp) v(outn) v(inp) v(inn)
+  let vout = v(outp)-v(outn)
+  let vin = v(inp)-v(inn)
+  wrdata whole_out.txt vout
+  wrdata whole_in.txt vin
+else
+  echo "error: done never rose"
+end
+.endc
+.end
