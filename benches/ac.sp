@@ -23,12 +23,28 @@ meas ac f3db when gain=$&edge fall=1
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
 
-* tail drain with the input common mode 50 mV low
+* Headroom of the tail, the pair and its cascode, drain-source voltage above the model's
+* saturation voltage, with the input common mode 50 mV low and 50 mV high
 alter vicm dc = -0.05
 op
 let tail_drain_mv = v(xdut.xop.tail)*1000
 let tail_margin_mv = tail_drain_mv - @n.xdut.xop.xm5.nsg13_lv_nmos[vdss]*1000
+let pair_low_mv = (v(xdut.xop.c1p)-v(xdut.xop.tail)-@n.xdut.xop.xm1.nsg13_lv_nmos[vdss])*1000
+let cascode_low_mv = (v(xdut.x1p)-v(xdut.xop.c1p)-@n.xdut.xop.xm10.nsg13_lv_nmos[vdss])*1000
 echo "tail_drain_mv = $&tail_drain_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
+set pair_low = $&pair_low_mv
+set cascode_low = $&cascode_low_mv
+
+alter vicm dc = 0.05
+op
+let pair_low_mv = $pair_low
+let cascode_low_mv = $cascode_low
+let pair_high_mv = (v(xdut.xop.c1p)-v(xdut.xop.tail)-@n.xdut.xop.xm1.nsg13_lv_nmos[vdss])*1000
+let cascode_high_mv = (v(xdut.x1p)-v(xdut.xop.c1p)-@n.xdut.xop.xm10.nsg13_lv_nmos[vdss])*1000
+let pair_margin_mv = (pair_low_mv lt pair_high_mv)*pair_low_mv + (pair_low_mv ge pair_high_mv)*pair_high_mv
+let cascode_margin_mv = (cascode_low_mv lt cascode_high_mv)*cascode_low_mv + (cascode_low_mv ge cascode_high_mv)*cascode_high_mv
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "cascode_margin_mv = $&cascode_margin_mv"
 .endc
 .end

@@ -15,5 +15,11 @@ noise v(outp,outn) vinp dec 50 100k 2.5meg
 setplot noise2
 let in_uvrms = inoise_total*1e6
 echo "in_uvrms = $&in_uvrms"
+
+* Output noise over the whole band, as the comparator sees it at each trim decision
+noise v(outp,outn) vinp dec 20 1k 1g
+setplot noise4
+let out_wideband_uvrms = onoise_total*1e6
+echo "out_wideband_uvrms = $&out_wideband_uvrms"
 .endc
 .end

@@ -1,5 +1,6 @@
 """Trim bench: one mismatch sample, trimmed at 27 C, then its code loaded back at the corner's
 temperature. Run by signoff as a command bench, once for each corner and sample."""
+import argparse
 import os
 import re
 import subprocess
@@ -138,7 +139,9 @@ def main():
     work = Path(environment("SIGNOFF_DIR"))
     temperature = environment("SIGNOFF_TEMP")
     pdk = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    force = float(os.environ.get("TRIM_FORCE_MV", "0")) / 1000
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--force-mv", type=float, default=0.0, help="offset forced at the input")
+    force = parser.parse_args().force_mv / 1000
 
     (work / ".spiceinit").write_text(
         "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {pdk / name}\n" for name in OSDI))

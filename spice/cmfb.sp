@@ -9,17 +9,17 @@ xc1 outp cms cap_cmim w=12u l=12u
 * 0.22p bypass: puts the sense zero well below the loop's crossover
 xc2 outn cms cap_cmim w=12u l=12u
 
-* sense pair against vcm, IC about 1.3
+* sense pair against vcm, IC 1.6
 xm1 pgate cms ctail vss sg13_lv_nmos w=26u l=1u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 * 26 um2: 1.5 mV sigma of output common mode
 xm2 other vcm ctail vss sg13_lv_nmos w=26u l=1u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 
-* diode loads, 1:4 into the first-stage loads
+* diode loads, IC 11, 1:4 into the first-stage loads
 xm3 pgate pgate vdd vdd sg13_lv_pmos w=6.75u l=0.5u ng=3 as=1.62p ad=1.62p ps=10.44u pd=10.44u
 * dummy diode keeps the pair's drains at equal voltage
 xm4 other other vdd vdd sg13_lv_pmos w=6.75u l=0.5u ng=3 as=1.62p ad=1.62p ps=10.44u pd=10.44u
 
-* tail, 6 weak-inversion units (60 uA)
+* tail, 6 units of the tail reference (about 65 uA), IC 0.56
 xm5 ctail ntail vss vss sg13_lv_nmos w=150u l=1u ng=12 as=32.25p ad=28.5p ps=180.2u pd=154.6u
 
 xw1 cms vss cparasitic c=10f

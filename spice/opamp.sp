@@ -3,39 +3,40 @@
 
 .subckt opamp inp inn outp outn sensep sensen x1p x1n vcm nbias ntail icas vdd vss
 
-* Input pair at IC 0.34 (100 uA, gm about 2.6 mS). Wide and 0.8 um long for a low Vgs,
+* Input pair, IC 0.39 (115 uA, gm 2.8 mS at tt). Wide and 0.8 um long for a low Vgs,
 * which lifts the tail node by 60 mV at ss and -40 C against 132/0.5.
 xm1 c1p inp tail vss sg13_lv_nmos w=300u l=0.8u ng=24 as=60.75p ad=57p ps=334.7u pd=309.1u
 * 240 um2: 0.36 mV sigma across the pair
 xm2 c1n inn tail vss sg13_lv_nmos w=300u l=0.8u ng=24 as=60.75p ad=57p ps=334.7u pd=309.1u
 
-* pair cascodes, IC 0.5
-xm10 x1p icas c1p vss sg13_lv_nmos w=132u l=0.5u ng=16 as=27.56p ad=25.08p ps=155.2u pd=138.1u
-xm11 x1n icas c1n vss sg13_lv_nmos w=132u l=0.5u ng=16 as=27.56p ad=25.08p ps=155.2u pd=138.1u
+* pair cascodes, IC 0.29 for a low saturation voltage
+xm10 x1p icas c1p vss sg13_lv_nmos w=264u l=0.5u ng=24 as=55.44p ad=50.16p ps=304.4u pd=273.1u
+xm11 x1n icas c1n vss sg13_lv_nmos w=264u l=0.5u ng=24 as=55.44p ad=50.16p ps=304.4u pd=273.1u
 
-* Cascode gate rides on the tail node, so the pair keeps about 0.16 V of drain-source
-* voltage at any input common mode. The diode runs at IC 5 against the cascodes' 0.5.
-xm12 icas icas tail vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* Cascode gate rides on the tail node, so the pair keeps about 0.15 V of drain-source
+* voltage at any input common mode. Diode at IC 3.1 against the cascodes' 0.29, set so
+* that pair and cascode share the last 25 mV of room at slow_hot with the input 50 mV high.
+xm12 icas icas tail vss sg13_lv_nmos w=2.2u l=0.5u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
-* first-stage loads, IC about 10: low gm against the pair. L 0.5 keeps
+* first-stage loads, IC 11: gm a third of the pair's. L 0.5 keeps
 * the gate area small, so the CMFB mirror pole stays near 100 MHz.
 xm3 x1p pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=12 as=5.805p ad=5.13p ps=36.66u pd=31.56u
-* 115 uA each: half the pair current plus half the trim DAC
+* 130 uA each at tt: half the tail plus half the trim DAC
 xm4 x1n pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=12 as=5.805p ad=5.13p ps=36.66u pd=31.56u
 
-* Tail in weak inversion (IC 0.5) from its own reference, 21 units: 200 uA for the pair
-* plus the cascode diode's 10 uA. It keeps saturated at -40 C with the input 50 mV low.
+* Tail at IC 0.58 from its own reference, 21 units: about 230 uA for the pair plus the
+* cascode diode's 10 uA. It keeps saturated at -40 C with the input 50 mV low.
 xm5 tail ntail vss vss sg13_lv_nmos w=525u l=1u ng=42 as=103.5p ad=99.75p ps=566.6u pd=541u
 
-* Second stage, 400 uA each, IC about 2.7. Sized for a low Vsg, which sets the
+* Second stage, 360 uA each, IC 1.8. Sized for a low Vsg, which sets the
 * first-stage outputs and so the room left for the pair and its cascode.
-xm6 outp x1p vdd vdd sg13_lv_pmos w=200u l=0.3u ng=24 as=40.5p ad=38p ps=226.3u pd=209.1u
-xm7 outn x1n vdd vdd sg13_lv_pmos w=200u l=0.3u ng=24 as=40.5p ad=38p ps=226.3u pd=209.1u
+xm6 outp x1p vdd vdd sg13_lv_pmos w=272u l=0.3u ng=32 as=55.25p ad=51.68p ps=306.2u pd=284.2u
+xm7 outn x1n vdd vdd sg13_lv_pmos w=272u l=0.3u ng=32 as=55.25p ad=51.68p ps=306.2u pd=284.2u
 
-* output sinks, 34 bias units, L 1 for output resistance. At 0.6 V of drain
-* voltage each unit gives about 12 uA, so 34 units make 400 uA.
-xm8 outp nbias vss vss sg13_lv_nmos w=272u l=1u ng=34 as=54.08p ad=51.68p ps=301.5u pd=284.9u
-xm9 outn nbias vss vss sg13_lv_nmos w=272u l=1u ng=34 as=54.08p ad=51.68p ps=301.5u pd=284.9u
+* output sinks, 30 bias units at IC 1.9, L 1 for output resistance. At 0.6 V of drain
+* voltage each unit gives about 12 uA, so 30 units make 360 uA.
+xm8 outp nbias vss vss sg13_lv_nmos w=240u l=1u ng=30 as=47.52p ad=45.6p ps=266.3u pd=251.4u
+xm9 outn nbias vss vss sg13_lv_nmos w=240u l=1u ng=30 as=47.52p ad=45.6p ps=266.3u pd=251.4u
 
 * Miller compensation with nulling resistor
 xr1 x1p zp vss rppd w=1u l=1u b=0

@@ -1,0 +1,130 @@
+Design notes
+============
+
+These notes keep what the first cut of tsuga taught us: the failures met on the way, their
+cause and fix, and the numbers the device sizes rest on. Figures come from the schematic
+(no layout is extracted yet) in ngspice 45 with the kit's PSP models, from the runs named in
+each section.
+
+Specific current
+----------------
+
+Device sizes are set by inversion coefficient, IC = Id / (Ispec * W/L), with Ispec measured
+on the kit rather than taken from a textbook. ``make specific-current`` runs
+``benches/specific_current.sp``, which sweeps a 10 um wide device in saturation and takes
+IC = 1 where gm*n*UT/Id has fallen to 0.618 of its weak-inversion value.
+
+====== ============== ==============
+L (um) NMOS (nA/sq)   PMOS (nA/sq)
+====== ============== ==============
+0.3    695            222
+0.5    755            217
+0.7    777            214
+1.0    791            212
+2.0    805            206
+====== ============== ==============
+
+Op-amp devices
+--------------
+
+Operating point at tt (1.2 V, 27 C), closed loop with the next-stage load, from a scratch
+run of the op-amp with its bias and feedback network.
+
+============================ ============ ======== ========== ======
+Device                       W/L (um)     Id (uA)  gm (mS)    IC
+============================ ============ ======== ========== ======
+Input pair xm1, xm2          300/0.8      115      2.78       0.39
+Pair cascodes xm10, xm11     132/0.5      115      2.53       0.58
+Cascode bias diode xm12      1.2/0.5      10.4     0.107      5.7
+Tail xm5                     525/1        240      5.36       0.58
+First-stage loads xm3, xm4   27/0.5       130      1.00       11
+Second stage xm6, xm7        200/0.3      406      5.34       2.7
+Output sinks xm8, xm9        272/1        406      6.50       1.9
+CMFB pair                    26/1         33       0.56       1.6
+CMFB diode loads             6.75/0.5     33       0.25       11
+CMFB tail                    150/1        67       1.50       0.56
+Bias diode (ibias)           8/1          10       0.17       1.6
+Tail reference diode         25/1         10.7     0.24       0.54
+============================ ============ ======== ========== ======
+
+Poly resistors make noise
+-------------------------
+
+``make rppd-noise`` runs ``benches/rppd_noise.sp``: a 10 kohm rppd in .noise gives
+12.87 nV/rtHz against sqrt(4kTR) = 12.87 nV/rtHz at 27 C, so the kit's r3_cmc resistors carry
+their thermal noise and the noise row counts the feedback network. At tt the noise bench gives
+33.5 uVrms over 0.1 to 2.5 MHz, of which the resistors account for about 31 uVrms.
+
+Decision noise of the trim
+--------------------------
+
+Devices are silent in a transient run, so the trim benches see no noise. The noise bench also
+prints the amplifier's differential output noise over 1 kHz to 1 GHz, which is what the
+comparator sees at each decision: 218 uVrms at tt, or 55 uVrms referred to the input.
+Three sigma of that is 0.16 mV at the input, inside the budget's 0.27 mV line together with the
+comparator's own noise divided by four.
+
+Failures met and their fixes
+----------------------------
+
+Op-amp DC gain of 44 dB
+   The first cut had a 132/0.3 um pair and 0.6 um sinks and gave 44 dB. The kit's lv NMOS has
+   gm/gds of only 18 at L = 0.3 um and 27 at 1 um, so neither stage reached its share. Lengthening
+   the devices gave 46 dB. The fix was an NMOS cascode on the pair, biased from the tail node by a
+   diode at IC 5.7, which gives 58 to 65 dB over the corners.
+
+Bias pin left open
+   The bias cell's diode sat on an internal net instead of the ibias pin, and the operating point
+   collapsed with every branch near zero. The diode is now on the pin. A second naming slip left the
+   cascode gate line unconnected in the same way.
+
+CMFB phase margin of 42 degrees
+   The common-mode loop crossed over at 25 MHz while the CMFB mirror pole sat near 28 MHz, set by
+   1 um long first-stage loads and their 1:4 diode. Shortening loads and diode to 0.5 um at the same
+   W/L cut the gate area by four and gave 62 to 69 degrees.
+
+Stability probe missed the CMFB loop
+   With the probes at the op-amp outputs, the common-mode loop gain read -37 dB, because the CMFB
+   sensed the outputs inside the op-amp and stayed closed. The CMFB now senses through its own ports,
+   and the analog core brings the output stage out on drvp and drvn, so the probes break both loops.
+
+Tail out of saturation at slow_cold
+   With the input common mode at vdd/2 - 50 mV the tail drain sat at 0.127 V against a saturation
+   voltage of 0.108 V, and the tail lost 17% of its current. The tail and the CMFB tail moved to a
+   weak-inversion reference of their own, and the pair grew to 300/0.8 um, whose lower Vgs (reverse
+   short-channel effect) lifts the tail node by 45 mV. The margin is now 78 mV.
+
+Cascode out of saturation at slow_hot
+   A cascode diode at IC 8 gave the pair 0.23 V and left the cascode 0.09 V against 0.14 V. The
+   diode moved to IC 5.7 and the second stage to 200/0.3 um, whose lower Vsg lifts the first-stage
+   outputs by about 35 mV.
+
+Mirrors 20 to 30% high
+   The lv NMOS gains about 20% of drain current between the diode's 0.3 V and a branch at 0.5 to
+   0.6 V, so every NMOS branch ran above its ratio. Finger counts are now chosen at the operating
+   drain voltages (34 sink units give 400 uA, the PMOS leg diode has 6 fingers so the DAC unit is
+   2 uA).
+
+DAC output resistance
+   With the steering switch alone as the cascode, a first-stage node saw 0.8 to 1 Mohm from the DAC,
+   because the long NMOS elements have an Early voltage of 6 to 12 V and the switches sit in triode.
+   Each half now has a weak-inversion cascode, which gives 5.3 Mohm or more at every corner.
+
+DAC element longer than the model
+   The DAC's unit elements were drawn 11 um long, past the 10 um limit of the kit's lv model. They
+   are now 0.7/10 um, and the trim_dac bench gives the same unit current.
+
+Comparator hysteresis
+   The SR latch loaded the StrongARM's latch nodes with a state-dependent capacitance, which gave
+   0.15 mV of hysteresis. Two equal inverters per side now isolate it.
+
+Comparisons read as redirects
+   In the whole bench, ``let code = ... (c4 < half_vdd)`` stopped ngspice with "ambiguous output
+   redirect", because the control language reads < and > as redirection. The benches use lt and gt.
+
+One analysis per run with the logic
+   With the SAR in d_cosim, a second analysis in the same ngspice run (op then tran, or a reset)
+   finds the Icarus run already finished and every logic output stays low. The trim bench runs
+   trim and held-code measurements as two ngspice processes with the same seed and netlist, so both
+   see the same mismatch sample, and the analog benches hold the logic in reset without the d_cosim
+   block.

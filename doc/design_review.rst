@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the
+requirements and the plan. A second reading of the plan added two cases, and the changed plan
+(cascoded first stage, separate tail reference, new bias and probe ports, the blocks as built)
+went through the same review once the whole circuit worked at the typical corner. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Rows whose test belongs to a part not built yet say so.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A vcm pin returned the next-stage loads and the input common mode to the 50 kohm divider
+       tap, so an output common-mode error pulled the CMFB reference and multiplied itself. At
+       slow_cold the tail margin fell to about 0.11 V.
+     - medium
+     - The CMFB reference is an internal, unloaded divider tap. No vcm pin leaves the macro, and
+       every bench returns its loads and input common mode to its own vdd/2 source.
+     - Row tail_margin (ac.tail_margin_mv, at least 70 mV with the input common mode at
+       vdd/2 - 50 mV) at every corner, and the startup row at every corner.
+   * - 2
+     - DAC cells that sink only when enabled add up to 28 uA to one first-stage node, and the
+       output common mode moves by about 0.9 mV per code.
+     - medium
+     - Every cell is two equal halves, and a disabled cell sends one half to each side.
+     - Row dac_cm_current (trim_dac.cm_change_ua, at most 0.1 uA over all codes), and
+       vocm_shift_mv printed by the trim bench for every sample.
+   * - 3
+     - A SAR that samples on the comparator's deciding edge acts on the previous decision. With
+       +5.3 mV it ends at code 8 and leaves -2.7 mV.
+     - medium
+     - The comparator decides on the rising edge and holds its result in an SR latch. The SAR
+       acts on the falling edge.
+     - The cocotb bench (row logic_bench) with a model comparator deciding on the rising edge,
+       the planted fault tests/faults/sar_rising_edge.patch, which that bench catches, and the
+       transistor trim runs.
+   * - 4
+     - At +15.7 mV the rounding step adds one to magnitude 15 and wraps.
+     - medium
+     - Rounding holds the magnitude at 15 and asserts limit.
+     - SAR bench cases at +-15.4, +-15.6 and +-20 steps, and the trim_limit bench (16 mV forced
+       at the input, rows trim_limit_flag and trim_limit_code) at every corner.
+   * - 5
+     - HD3 was budgeted with the loop gain at 1 MHz, but the third harmonic at 3 MHz sees less.
+     - high
+     - The budget uses abs(1 + T) at 3 MHz. The op-amp's own HD3 must be at most -42 dBc.
+     - Row hd3 at every corner. The open-loop HD3 run of the op-amp at the four corners is not
+       built yet and stands in signoff/pending as hd3_open_loop.
+   * - 6
+     - A fixed 0.2 Vppd input gives only 0.72 to 0.75 Vppd at 1 MHz, so HD3 read 1 to 2 dB
+       better than at the specified swing.
+     - medium
+     - The hd3 deck measures the gain at 1 MHz, sets the input for 0.8 Vppd out and prints both.
+     - Row hd3_swing (0.79 to 0.81 Vppd), and tests/test_harmonics.py on a known cubic at two
+       amplitudes, with missing and garbled records.
+   * - 7
+     - The lowest GBW sits at ss, 85 C, 1.08 V with wcs passives, which no locked corner ran.
+     - medium
+     - Corner slow_hot is locked, and the RC pole is at 2.65 MHz.
+     - Every row at slow_hot in CI. The crossings outside CI belong to the closing of corners.
+   * - 8
+     - The trim bench's CPU time was left out of the plan.
+     - medium
+     - One ngspice run a sample, with 9.6 us of trim and 3.6 us of held-code transient.
+     - The CI run time printed by .ci/run.
+   * - 9
+     - Decision noise was missing from the offset budget.
+     - medium
+     - A budget line for decision noise, and a comparator offset sigma of at most 1.1 mV.
+     - The noise bench prints the wideband output noise at every corner (218 uVrms at tt, see
+       the design notes). The model's trim yield that uses it is not built yet.
+   * - 10
+     - At slow_cold with the input common mode 50 mV low the plan's 0.10 V tail margin is
+       missed, though the tail stays saturated.
+     - low
+     - The margin is 0.07 V at that input common mode.
+     - Row tail_margin, as for finding 1.
+   * - 11
+     - The DAC step shrinks by 22% at -40 C, so a 3 sigma sample misses the 3 mV held-code
+       stretch limit there.
+     - low
+     - None. It is a stretch row, and cold is the worse end.
+     - Row offset_held at -40 C and 85 C.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A stored code cannot be loaded in normal mode with clk idle. The SAR changes state only
+       on falling clk edges, so a load with no edge leaves the untrimmed offset.
+     - medium
+     - A load needs one full clk pulse with code_load high and trim_en low, and the README's
+       tester procedure gives it. The load also sets done and clears limit, so it defines every
+       output by itself.
+     - SAR bench case "load after reset" with clk otherwise idle, and the trim bench's second
+       run, which loads the 27 C code with one clk pulse for every sample.
+   * - 13
+     - No bench judges the binding rows on the extracted op-amp, though the op-amp is drawn.
+     - medium
+     - The drawn core gets its own configuration of kind analog that reruns the closed-loop
+       benches with the extracted core inside the schematic top level, to the same limits.
+     - Not built yet. The rule stands in the description of layout_core in signoff/pending.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At slow_hot with the input common mode 50 mV high, the room from the first-stage outputs
+       down to the tail was 0.261 V against the 0.279 V that pair and cascode need, so the
+       cascode sat 44 mV into triode and the DC gain fell by 2 to 5 dB. No row watched the pair
+       or its cascode.
+     - medium
+     - Cascodes at IC 0.29 (264/0.5 um), second stage at 272/0.3 um and 360 uA for a lower Vsg,
+       and the cascode bias diode set so that both devices keep 12 mV at slow_hot.
+     - Rows pair_margin and cascode_margin (ac bench, at least 0 mV at input common modes of
+       vdd/2 +- 50 mV) at every corner.
+   * - 15
+     - Every mismatch sample is below 2 mV before trim and ends at code -1, 0 or +1, so a dead
+       trim or a wrong weight of the large cells would still pass the offset rows.
+     - medium
+     - Trim runs with an offset forced at the input, and a mismatch run of the DAC.
+     - Benches trim_mid (7.6 mV, rows trim_mid_residual and trim_mid_code) and trim_limit at
+       every corner, and row dac_dnl (10 mismatch samples of the trim_dac bench).
+   * - 16
+     - The plan's budget of 60 dB DC gain and 120 MHz GBW no longer holds: the loop gain at
+       3 MHz is 18.6 dB at slow_hot, and the slow_hot bandwidth has 0.21 MHz of margin.
+     - low
+     - The budget is restated from the measured figures: 58 to 65 dB of DC gain, differential
+       loop crossover 49 to 69 MHz, HD3 -85 dBc or better. The margin after extraction is
+       watched by the analog configuration of the drawn core.
+     - Rows bandwidth and hd3 at every corner. The extracted run is not built yet.
