@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tsuga.toml
 SIM := build/sim
 
-.PHONY: all venv test unit signoff sim-whole specific-current rppd-noise clean
+.PHONY: all venv test unit signoff sim-whole trim-limit opamp-hd3 specific-current rppd-noise clean
 
 all: rtl
 
@@ -46,3 +46,12 @@ rppd-noise: $(SIM)/.spiceinit
 
 clean:
 	rm -rf build
+
+trim-limit: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) trim_limit --corner tt --samples 0
+
+# The op-amp's own HD3, open loop, at the four corners
+opamp-hd3: all venv
+	for corner in tt slow_cold slow_hot fast_hot; do \
+	  PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) opamp_hd3 --corner $$corner --out build/opamp_hd3/$$corner | head -1; \
+	done

@@ -34,12 +34,12 @@ run of the op-amp with its bias and feedback network.
 Device                       W/L (um)     Id (uA)  gm (mS)    IC
 ============================ ============ ======== ========== ======
 Input pair xm1, xm2          300/0.8      115      2.78       0.39
-Pair cascodes xm10, xm11     132/0.5      115      2.53       0.58
-Cascode bias diode xm12      1.2/0.5      10.4     0.107      5.7
+Pair cascodes xm10, xm11     264/0.5      115      2.93       0.29
+Cascode bias diode xm12      2.2/0.5      10.4     0.136      3.1
 Tail xm5                     525/1        240      5.36       0.58
 First-stage loads xm3, xm4   27/0.5       130      1.00       11
-Second stage xm6, xm7        200/0.3      406      5.34       2.7
-Output sinks xm8, xm9        272/1        406      6.50       1.9
+Second stage xm6, xm7        272/0.3      359      5.52       1.8
+Output sinks xm8, xm9        240/1        358      5.74       1.9
 CMFB pair                    26/1         33       0.56       1.6
 CMFB diode loads             6.75/0.5     33       0.25       11
 CMFB tail                    150/1        67       1.50       0.56
@@ -63,6 +63,48 @@ prints the amplifier's differential output noise over 1 kHz to 1 GHz, which is w
 comparator sees at each decision: 218 uVrms at tt, or 55 uVrms referred to the input.
 Three sigma of that is 0.16 mV at the input, inside the budget's 0.27 mV line together with the
 comparator's own noise divided by four.
+
+Comparator
+----------
+
+The comparator's offset sigma from the kit's mismatch model is 0.74 mV at tt over 30 seeds
+(0.75 mV over 60), and 0.73 and 0.76 mV at ss 1.08 V and ff 1.32 V, against the 1.1 mV that the
+offset budget allows. Each seed was one scratch ngspice run that found the offset by bisection
+after a forced previous decision of +10 mV and then -10 mV, so hysteresis is included; these runs
+are not part of CI. Its noise is an estimate, because ngspice has no periodic noise analysis:
+.noise of the input pair and latch biased as during integration, weighted by the integration
+window taken from the bench waveforms, plus reset noise, gives 0.18 mVrms at worst (ss, 85 C)
+against 0.3 mVrms. The comparator bench in CI checks decisions at +-0.25 mV, the decision time
+(3.9 to 6.0 ns) and the idle current (27 nA at fast_hot).
+
+With the clock high after a decision, both input devices are fully on and each input loads the
+output with 0.84 to 0.98 pF, about twice the next stage's 1 pF, for half of every trim cycle.
+A scratch run of the stability bench with 1 pF more on each output gave 73 to 79 degrees of
+differential and 60 to 65 degrees of common-mode phase margin at tt, slow_hot and fast_hot.
+
+Open-loop HD3
+-------------
+
+The plan budgets the op-amp's own HD3 at -42 dBc when it drives 0.8 Vppd into its loads, to
+give -64 dBc closed loop with the loop gain at 3 MHz. The opamp_hd3 bench (run in CI at every
+corner, and by ``make opamp-hd3``) holds the op-amp open at 1 MHz with a DC servo below 1 Hz,
+loads it with the next stage and with Rf and Cf to the virtual ground, and sets the input for
+0.8 Vppd out.
+
+=========== ================= ==============
+Corner      Input (mVpp)      HD3 (dBc)
+=========== ================= ==============
+tt          6.7               -42.8
+slow_cold   7.6               -40.4
+slow_hot    9.7               -41.9
+fast_hot    6.0               -51.1
+=========== ================= ==============
+
+The slow corners miss the budget's -42 dBc by up to 1.6 dB. Open loop, the input pair has to
+take several millivolts, and its own third-order term dominates there. Closed loop the pair
+sees only the error voltage, about 40 times smaller, so that term falls by some 60 dB, and the
+hd3 row reads -85.2 dBc at worst against -60. The budget line was written for the second
+stage alone, and this run does not separate the two stages.
 
 Failures met and their fixes
 ----------------------------
@@ -97,12 +139,17 @@ Tail out of saturation at slow_cold
 Cascode out of saturation at slow_hot
    A cascode diode at IC 8 gave the pair 0.23 V and left the cascode 0.09 V against 0.14 V. The
    diode moved to IC 5.7 and the second stage to 200/0.3 um, whose lower Vsg lifts the first-stage
-   outputs by about 35 mV.
+   outputs by about 35 mV. The review of the changed plan then found the cascode 44 mV into
+   triode at slow_hot with the input common mode 50 mV high, where only 0.261 V is left between
+   the first-stage outputs and the tail. The cascodes went to IC 0.29 (264/0.5 um) for a lower
+   saturation voltage, the second stage to 272/0.3 um at 360 uA for a lower Vsg, and the bias
+   diode to IC 3.1 to share what is left. Pair and cascode now keep 12 mV each there, and rows
+   pair_margin and cascode_margin watch both.
 
 Mirrors 20 to 30% high
    The lv NMOS gains about 20% of drain current between the diode's 0.3 V and a branch at 0.5 to
    0.6 V, so every NMOS branch ran above its ratio. Finger counts are now chosen at the operating
-   drain voltages (34 sink units give 400 uA, the PMOS leg diode has 6 fingers so the DAC unit is
+   drain voltages (30 sink units give 360 uA, the PMOS leg diode has 6 fingers so the DAC unit is
    2 uA).
 
 DAC output resistance

@@ -55,8 +55,10 @@ Review of the plan
      - HD3 was budgeted with the loop gain at 1 MHz, but the third harmonic at 3 MHz sees less.
      - high
      - The budget uses abs(1 + T) at 3 MHz. The op-amp's own HD3 must be at most -42 dBc.
-     - Row hd3 at every corner. The open-loop HD3 run of the op-amp at the four corners is not
-       built yet and stands in signoff/pending as hd3_open_loop.
+     - Row hd3 at every corner (-85.2 dBc at worst). The open-loop run of the op-amp at the
+       four corners, bench opamp_hd3 and ``make opamp-hd3``, gives -40.4 to -51.1 dBc and misses
+       the budget's -42 dBc at slow_cold and slow_hot, because open loop the input pair takes
+       7.6 mVpp and its own distortion dominates (see the design notes).
    * - 6
      - A fixed 0.2 Vppd input gives only 0.72 to 0.75 Vppd at 1 MHz, so HD3 read 1 to 2 dB
        better than at the specified swing.
