@@ -1,17 +1,11 @@
 """Trim bench: one mismatch sample, trimmed at 27 C, then its code loaded back at the corner's
 temperature. Run by signoff as a command bench, once for each corner and sample."""
 import argparse
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("opamp.sp", "bias.sp", "trim_dac.sp", "comparator.sp")
+from cosim import Setup, fail, need, run
+
 GAIN = 4.0
-
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 SURROUNDINGS = """
 vdd vdd 0 {{vdd}}
@@ -74,80 +68,14 @@ vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 1)
 vload code_load 0 pwl(0 0 0.5u 0 0.502u {vdd} 2u {vdd} 2.002u 0)
 """
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-def fail(text):
-    print(f"error: {text}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
-
-
-def top_level():
-    """tsuga.sp without the cells that signoff supplies, with the logic inlined."""
-    lines = []
-    for line in (ROOT / "spice" / "tsuga.sp").read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".include"]:
-            if words[1] in CELLS:
-                continue
-            if words[1] == "logic.sp":
-                text = (ROOT / "spice" / "logic.sp").read_text()
-                lines.append(text.replace("$ROOT", str(ROOT)))
-                continue
-            fail(f"unexpected include in tsuga.sp: {line}")
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def run(work, name, header, temperature, netlist, body):
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", header)
-    if f".temp {temperature}" not in header:
-        fail("the header has no .temp line")
-    deck = work / f"{name}.sp"
-    deck.write_text(f"* tsuga trim, {name}\n{header}\n.include {netlist}\n{top_level()}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice stopped with {result.returncode} in {name}, see {name}.log")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                fail(f"{name}: unreadable value in '{line.strip()}'")
-    return values
-
-
-def need(values, names, run_name):
-    missing = [name for name in names if name not in values]
-    if missing:
-        fail(f"{run_name} printed no {', '.join(missing)}")
-
-
 def main():
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = environment("SIGNOFF_NETLIST")
-    work = Path(environment("SIGNOFF_DIR"))
-    temperature = environment("SIGNOFF_TEMP")
-    pdk = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     parser = argparse.ArgumentParser()
     parser.add_argument("--force-mv", type=float, default=0.0, help="offset forced at the input")
     force = parser.parse_args().force_mv / 1000
-
-    (work / ".spiceinit").write_text(
-        "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {pdk / name}\n" for name in OSDI))
+    setup = Setup()
 
     surroundings = SURROUNDINGS.format(force=force)
-    trimmed = run(work, "trim", header, 27, netlist, surroundings + TRIM)
+    trimmed = run(setup, "trim", surroundings + TRIM, temperature=27)
     pins = ("code0", "code1", "code2", "code3", "code4", "done", "limit")
     need(trimmed, ("out_before", "out_after", "vocm_before", "vocm_after", "supply") + pins, "trim")
 
@@ -161,7 +89,7 @@ def main():
     # same seed and netlist, so the same mismatch sample, now at the corner's temperature
     sources = "".join(f"vc{index} code_in{index} 0 {{{bits[f'code{index}'] * trimmed['supply']}}}\n"
                       for index in range(5))
-    held = run(work, "hold", header, temperature, netlist, surroundings + HOLD + sources + """
+    held = run(setup, "hold", surroundings + HOLD + sources + """
 .control
 set num_threads=1
 option method=gear

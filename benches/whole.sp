@@ -1,4 +1,5 @@
 * tsuga whole: the macro trims itself, then amplifies a 100 kHz tone
+* Run by whole.py, which supplies the models, the cells and a guard for the d_cosim bridge.
 .include spice/tsuga.sp
 .include benches/next_stage.inc
 

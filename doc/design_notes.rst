@@ -175,3 +175,14 @@ One analysis per run with the logic
    trim and held-code measurements as two ngspice processes with the same seed and netlist, so both
    see the same mismatch sample, and the analog benches hold the logic in reset without the d_cosim
    block.
+
+Hang in the d_cosim bridge
+   One CI run stopped for good at the start of a trim transient: ngspice sat at no CPU with both
+   of its threads waiting on condition variables inside ngspice's Icarus bridge (ivlng.so). The
+   bridge passes control between the SPICE and Verilog threads with condition variables, and the
+   Verilog thread's first hand-over is not covered by the mutex, so its first wake-up can be lost.
+   About one run in a few hundred hung, more often under full load. Every deck with the logic now
+   runs through benches/cosim.py, which ends a run whose CPU time has stood still for ten polls
+   and starts it again, at most three times, and fails after that. The whole bench became a
+   command bench for the same reason. tests/test_cosim.py checks the guard with stand-in
+   simulators that finish, stay busy and sleep.
