@@ -2,6 +2,7 @@
 bench, and run in ngspice with a guard against the Icarus bridge's start-up hang."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -10,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("opamp.sp", "bias.sp", "trim_dac.sp", "comparator.sp")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+DESIGN = "sar.vvp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # ngspice's Icarus bridge hands control between its two threads with condition variables, and
@@ -42,6 +44,12 @@ class Setup:
         self.work = Path(environment("SIGNOFF_DIR"))
         self.temperature = environment("SIGNOFF_TEMP")
         osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        # ngspice folds the deck to lower case, paths in sim_args included, so the compiled
+        # design goes into the run folder and is named there without a path
+        design = ROOT / "build" / "rtl" / "sar.vvp"
+        if not design.is_file():
+            fail(f"{design} is missing, run make rtl")
+        shutil.copy(design, self.work / DESIGN)
         (self.work / ".spiceinit").write_text(
             "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
 
@@ -55,7 +63,10 @@ def top_level():
             if words[1] in CELLS:
                 continue
             if words[1] == "logic.sp":
-                lines.append((ROOT / "spice" / "logic.sp").read_text().replace("$ROOT", str(ROOT)))
+                text = (ROOT / "spice" / "logic.sp").read_text()
+                if "$ROOT/build/rtl/sar.vvp" not in text:
+                    fail("logic.sp does not name $ROOT/build/rtl/sar.vvp")
+                lines.append(text.replace("$ROOT/build/rtl/sar.vvp", DESIGN))
                 continue
             fail(f"unexpected include in tsuga.sp: {line}")
         lines.append(line)

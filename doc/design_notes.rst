@@ -186,3 +186,8 @@ Hang in the d_cosim bridge
    and starts it again, at most three times, and fails after that. The whole bench became a
    command bench for the same reason. tests/test_cosim.py checks the guard with stand-in
    simulators that finish, stay busy and sleep.
+
+Design file not found from an upper-case path
+   In a checkout whose path had capitals, every trim ended with done low: ngspice folds the deck
+   to lower case, the path in d_cosim's sim_args included, and Icarus could not open the design.
+   cosim.py now copies build/rtl/sar.vvp into the run folder and names it there without a path.
