@@ -28,9 +28,9 @@ def main():
     if values["done"] < 1:
         fail("done never rose, so the trim did not run")
     gain = harmonics.gain(str(setup.work / "whole_out.txt"), str(setup.work / "whole_in.txt"), 100e3, 2)
-    print(f"code = {values['code']:g}")
-    print(f"done = {values['done']:g}")
-    print(f"limit = {values['limit']:g}")
+    print(f"code = {round(values['code'])}")
+    print(f"done = {round(values['done'])}")
+    print(f"limit = {round(values['limit'])}")
     print(f"residual_mv = {values['residual_mv']:.4f}")
     print(f"gain_db = {gain:.4f}")
     return 0

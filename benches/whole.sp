@@ -9,7 +9,8 @@ vtrim trim_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 9u {vdd} 9.002u 0)
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 8)
 vload code_load 0 0
 
-vinp srcp half dc 0 sin(0 0.05 100k 10u)
+* 5.3 mV of input offset in series with inp, so that the trim has work to do
+vinp srcp half dc 5.3m sin(5.3m 0.05 100k 10u)
 vinn srcn half dc 0 sin(0 -0.05 100k 10u)
 rsp srcp inp 100
 rsn srcn inn 100

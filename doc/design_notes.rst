@@ -86,8 +86,8 @@ Open-loop HD3
 -------------
 
 The plan budgets the op-amp's own HD3 at -42 dBc when it drives 0.8 Vppd into its loads, to
-give -64 dBc closed loop with the loop gain at 3 MHz. The opamp_hd3 bench (run in CI at every
-corner, and by ``make opamp-hd3``) holds the op-amp open at 1 MHz with a DC servo below 1 Hz,
+give -64 dBc closed loop with the loop gain at 3 MHz. The opamp_hd3 bench, run by ``make opamp-hd3``
+at the four corners (signoff skips it in CI because no row reads it), holds the op-amp open at 1 MHz with a DC servo below 1 Hz,
 loads it with the next stage and with Rf and Cf to the virtual ground, and sets the input for
 0.8 Vppd out.
 

@@ -56,7 +56,7 @@ Review of the plan
      - high
      - The budget uses abs(1 + T) at 3 MHz. The op-amp's own HD3 must be at most -42 dBc.
      - Row hd3 at every corner (-85.2 dBc at worst). The open-loop run of the op-amp at the
-       four corners, bench opamp_hd3 and ``make opamp-hd3``, gives -40.4 to -51.1 dBc and misses
+       four corners, ``make opamp-hd3`` (bench opamp_hd3, outside CI), gives -40.4 to -51.1 dBc and misses
        the budget's -42 dBc at slow_cold and slow_hot, because open loop the input pair takes
        7.6 mVpp and its own distortion dominates (see the design notes).
    * - 6

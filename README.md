@@ -78,6 +78,7 @@ corner of each row and the range over the corners.
 | Supply current, tt | at most 1.6 mA | 1.11 mA | |
 | Output common mode settled after a 1 us supply ramp | at most 10 us | 1.31 us (slow_hot) | 1.09 to 1.31 us |
 | Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
+| Whole circuit, offset left after trimming 5.3 mV (project row) | +-2 mV | -0.46 mV (tt) | -0.46 to 0.53 mV, codes -5 and -6 |
 | SAR bench failures, outputs unknown after reset | 0, 0 | 0, 0 | |
 
 The project's own rows, in the same run: the tail stays 77 mV above saturation at slow_cold with
@@ -112,7 +113,8 @@ everything that failed is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make test` | Builds the logic, installs the Python packages in build/venv, runs the unit tests and `signoff run signoff/tsuga.toml` whole. This is what CI runs. |
-| `make sim-whole` | The main job: the whole circuit at tt trims itself and amplifies a 100 kHz tone, and prints the code, the residual offset and the gain. |
+| `make sim-whole` | The main job: at tt, the whole circuit with 5.3 mV of offset at its input trims itself and amplifies a 100 kHz tone, and prints the code, the residual offset and the gain. |
+| `make opamp-hd3` | The op-amp's own HD3, open loop at 1 MHz and 0.8 Vppd, at the four corners (results in the design notes). |
 | `make trim-limit` | The trim with 16 mV forced at the input, at tt, which must end at code -15 with limit set. |
 | `make specific-current` | The kit's specific current for lv NMOS and PMOS, used for the inversion coefficients. |
 | `make rppd-noise` | Shows that the kit's rppd resistor carries its thermal noise in .noise. |
