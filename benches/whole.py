@@ -1,7 +1,6 @@
 """Whole-circuit bench: runs whole.sp through the d_cosim guard of cosim.py, as a command bench
 on the header and netlist that signoff hands it, and takes the gain of the tone."""
 import sys
-from pathlib import Path
 
 import harmonics
 from cosim import ROOT, Setup, fail, need, run
