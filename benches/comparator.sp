@@ -1,8 +1,6 @@
 * comparator: decisions at 0.25 mV, delay, kickback and idle current
-.include ../spice/comparator.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/comparator.sp
 
-.param vdd=1.2
 .options method=gear reltol=1e-4
 
 * Supplies

@@ -1,7 +1,6 @@
 * Trim DAC transfer, output resistance and settling
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/trim_dac.sp
+.include spice/trim_dac.sp
 
 .options method=gear reltol=1e-4
 
