@@ -63,10 +63,7 @@ def main(argv):
         print(f"hd3_dbc = {dbc:.3f}")
         print(f"vout_vppd = {vpp:.4f}")
         return 0
-    if len(argv) >= 3 and argv[0] == "gain":
-        print(f"gain_db = {gain(argv[1], argv[2], 100e3, 2):.4f}")
-        return 0
-    print("usage: harmonics.py hd3 FILE | gain OUT IN", file=sys.stderr)
+    print("usage: harmonics.py hd3 FILE", file=sys.stderr)
     return 2
 
 
