@@ -50,8 +50,8 @@ clean:
 trim-limit: all venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) trim_limit --corner tt --samples 0
 
-# The op-amp's own HD3, open loop, at the four corners
+# The op-amp's own HD3, open loop on a settled record, at the five corners
 opamp-hd3: all venv
-	for corner in tt slow_cold slow_hot fast_hot; do \
+	for corner in tt slow_cold slow_hot fast_hot skew_hot; do \
 	  PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) opamp_hd3 --corner $$corner --out build/opamp_hd3/$$corner | head -1; \
 	done

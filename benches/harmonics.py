@@ -41,12 +41,15 @@ def harmonics(time, value, frequency, periods, count=5):
     return amplitudes
 
 
-def hd3(path, frequency=1e6, periods=4):
+def distortion(path, frequency=1e6, periods=4):
+    """HD2 and HD3 in dBc and the peak-to-peak fundamental over the last whole periods."""
     time, value = read_wrdata(path)
     amplitudes = harmonics(time, value, frequency, periods)
     if amplitudes[1] <= 0:
         raise ValueError(f"{path}: no fundamental")
-    return 20 * math.log10(amplitudes[3] / amplitudes[1]), 2 * amplitudes[1]
+    hd2 = 20 * math.log10(max(amplitudes[2], 1e-300) / amplitudes[1])
+    hd3 = 20 * math.log10(max(amplitudes[3], 1e-300) / amplitudes[1])
+    return hd2, hd3, 2 * amplitudes[1]
 
 
 def gain(out_path, in_path, frequency, periods):
@@ -59,8 +62,10 @@ def gain(out_path, in_path, frequency, periods):
 
 def main(argv):
     if len(argv) >= 2 and argv[0] == "hd3":
-        dbc, vpp = hd3(argv[1])
-        print(f"hd3_dbc = {dbc:.3f}")
+        # A symmetric netlist makes little HD2, so a large one means the record still drifts
+        hd2, hd3, vpp = distortion(argv[1])
+        print(f"hd2_dbc = {hd2:.3f}")
+        print(f"hd3_dbc = {hd3:.3f}")
         print(f"vout_vppd = {vpp:.4f}")
         return 0
     print("usage: harmonics.py hd3 FILE", file=sys.stderr)

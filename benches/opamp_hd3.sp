@@ -35,7 +35,9 @@ let amplitude = 0.4/gain_1m
 let input_uvpp = 2e6*amplitude
 echo "input_uvpp = $&input_uvpp"
 alter @vsig[sin] = [ 0 $&amplitude 1meg ]
-tran 1n 6u 0 1n
+* Open loop, the output drifts for tens of microseconds as the slow pole settles, and a
+* harmonic read over that drift is leakage. Only the last 4 us of a 40 us record are kept.
+tran 1n 40u 36u 1n
 linearize v(outp) v(outn)
 let vod = v(outp)-v(outn)
 wrdata opamp_hd3_vod.txt vod
