@@ -6,7 +6,10 @@
 * The iref pin is also the cascode gate line and sits 0.47 to 0.77 V above vss.
 * 60/1 shift in deep weak inversion, puts the cascode sources at 0.27 to 0.39 V
 xshift iref iref mirror vss sg13_lv_nmos w=60u l=1u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-* four cascode fingers, hold the reference drain at the cells' cascode source voltage
+* Four cascode fingers, hold the reference drain near the cells' cascode source voltage.
+* It runs 21 to 39 mV into triode at the five corners, which we accept: its drain then sits
+* 4 to 13 mV below the cells' drains, and the 10 um elements turn that into at most 0.3% of
+* unit current (2.000 to 2.006 uA from 2 uA), the same for every cell, so DNL is untouched.
 xref_cascode mirror iref ref_drain vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * four unit elements carry the 2 uA unit
 xref0 ref_drain mirror vss vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
