@@ -37,7 +37,11 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_dm when tdb=0 fall=1
 meas ac phase_dm find tph when tdb=0 fall=1
-let pm_dm_deg = 180 + phase_dm
+
+* ngspice's continuous phase can sit a whole turn high, and a positive phase at crossover
+* would then read as a margin above 180 degrees. These loops never lead at crossover, so
+* the phase is taken into (-360, 0].
+let pm_dm_deg = 180 + phase_dm - 360*(phase_dm gt 0)
 echo "pm_dm_deg = $&pm_dm_deg"
 
 * common mode, the same two runs in phase
@@ -59,7 +63,7 @@ let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
 meas ac ugf_cm when tcdb=0 fall=1
 meas ac phase_cm find tcph when tcdb=0 fall=1
-let pm_cm_deg = 180 + phase_cm
+let pm_cm_deg = 180 + phase_cm - 360*(phase_cm gt 0)
 echo "pm_cm_deg = $&pm_cm_deg"
 .endc
 .end
