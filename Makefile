@@ -5,6 +5,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(abspath $(VENV))/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tsuga.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/sim
 
 .PHONY: all venv test unit signoff sim-whole trim-limit opamp-hd3 specific-current rppd-noise clean
@@ -12,6 +13,7 @@ SIM := build/sim
 all: rtl
 
 include mk/logic.mk
+include mk/layout.mk
 
 venv: $(VENV)/.installed
 
@@ -26,8 +28,11 @@ unit: venv
 # The whole check that CI runs
 test: all venv unit signoff
 
+# Every configuration runs whole, and a failed one fails the target after the others have run
 signoff: all venv
-	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # Main job: the macro trims itself and amplifies a 100 kHz tone, typical corner
 sim-whole: all venv

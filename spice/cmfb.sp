@@ -21,7 +21,4 @@ xm4 other other vdd vdd sg13_lv_pmos w=6.75u l=0.5u ng=3 as=1.62p ad=1.62p ps=10
 
 * tail, 6 units of the tail reference (about 65 uA), IC 0.56
 xm5 ctail ntail vss vss sg13_lv_nmos w=150u l=1u ng=12 as=32.25p ad=28.5p ps=180.2u pd=154.6u
-
-xw1 cms vss cparasitic c=10f
-xw2 pgate vss cparasitic c=20f
 .ends cmfb

@@ -47,14 +47,4 @@ xc2 zn outn cap_cmim w=46u l=46u
 * The CMFB senses through its own ports, wired to the outputs one level up, so a
 * probe at the outputs breaks the differential and common-mode loops together.
 xcm sensep sensen vcm ntail pgate vdd vss cmfb
-
-* wire loads
-xw1 x1p vss cparasitic c=30f
-xw2 x1n vss cparasitic c=30f
-xw3 outp vss cparasitic c=40f
-xw4 outn vss cparasitic c=40f
-xw5 tail vss cparasitic c=20f
-xw6 zp vss cparasitic c=10f
-xw7 zn vss cparasitic c=10f
-xw8 icas vss cparasitic c=10f
 .ends opamp
