@@ -13,6 +13,7 @@ SIM := build/sim
 all: rtl
 
 include mk/logic.mk
+include mk/crossings.mk
 include mk/layout.mk
 
 venv: $(VENV)/.installed

@@ -280,8 +280,11 @@ diode_x0 = pair_half + 4
 x_icas = diode_x0 + 0.6
 x_tail_diode = diode_x0 + block_width(bias_diode, "xm12") + 2.5
 casc_half = block_width(cascodes, "xm10") / 2
+# The PMOS rows keep 2.4 um clear of the n-well's tie ring, whose diffusion would otherwise
+# cross the end dummies' gates.
 core_half = max(block_width(tail_row, "xm5"), block_width(sinks, "xm8"), 2 * casc_half,
-                block_width(second, "xm6"), 2 * (x_tail_diode + 2), 2 * (-sense_x0 + 3)) / 2 + 1.5
+                block_width(second, "xm6") + 6, block_width(loads, "xm3") + 6,
+                2 * (x_tail_diode + 2), 2 * (-sense_x0 + 3)) / 2 + 1.5
 
 # Floorplan
 #

@@ -9,14 +9,14 @@ xm1 c1p inp tail vss sg13_lv_nmos w=300u l=0.8u ng=24 as=60.75p ad=57p ps=334.7u
 * 240 um2: 0.36 mV sigma across the pair
 xm2 c1n inn tail vss sg13_lv_nmos w=300u l=0.8u ng=24 as=60.75p ad=57p ps=334.7u pd=309.1u
 
-* pair cascodes, IC 0.29 for a low saturation voltage
-xm10 x1p icas c1p vss sg13_lv_nmos w=264u l=0.5u ng=24 as=55.44p ad=50.16p ps=304.4u pd=273.1u
-xm11 x1n icas c1n vss sg13_lv_nmos w=264u l=0.5u ng=24 as=55.44p ad=50.16p ps=304.4u pd=273.1u
+* Pair cascodes, IC 0.19. Widened from 264 um (IC 0.29) for 2 mV less vdss at skew_hot.
+xm10 x1p icas c1p vss sg13_lv_nmos w=396u l=0.5u ng=36 as=78.54p ad=75.24p ps=432.3u pd=409.7u
+xm11 x1n icas c1n vss sg13_lv_nmos w=396u l=0.5u ng=36 as=78.54p ad=75.24p ps=432.3u pd=409.7u
 
-* Cascode gate rides on the tail node, so the pair keeps about 0.15 V of drain-source
-* voltage at any input common mode. Diode at IC 3.1 against the cascodes' 0.29, set so
-* that pair and cascode share the last 25 mV of room at slow_hot with the input 50 mV high.
-xm12 icas icas tail vss sg13_lv_nmos w=2.2u l=0.5u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* Cascode gate rides on the tail node, so the pair keeps about 0.16 V of drain-source
+* voltage at any input common mode. Diode at IC 3.3 (2.1 um, was 2.2) splits the room so
+* that pair and cascode keep 26 and 24 mV at skew_hot at the peak of a 0.8 Vppd tone.
+xm12 icas icas tail vss sg13_lv_nmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 * first-stage loads, IC 11: gm a third of the pair's. L 0.5 keeps
 * the gate area small, so the CMFB mirror pole stays near 100 MHz.
@@ -28,10 +28,13 @@ xm4 x1n pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=12 as=5.805p ad=5.13p ps=36.6
 * cascode diode's 10 uA. It keeps saturated at -40 C with the input 50 mV low.
 xm5 tail ntail vss vss sg13_lv_nmos w=525u l=1u ng=42 as=103.5p ad=99.75p ps=566.6u pd=541u
 
-* Second stage, 360 uA each, IC 1.8. Sized for a low Vsg, which sets the
-* first-stage outputs and so the room left for the pair and its cascode.
-xm6 outp x1p vdd vdd sg13_lv_pmos w=272u l=0.3u ng=32 as=55.25p ad=51.68p ps=306.2u pd=284.2u
-xm7 outn x1n vdd vdd sg13_lv_pmos w=272u l=0.3u ng=32 as=55.25p ad=51.68p ps=306.2u pd=284.2u
+* Second stage, 360 uA each, IC 0.53. Its Vsg sets the first-stage outputs and so the
+* room left for the pair and its cascode. Widened from 272 um (IC 1.8) for a Vsg 74 mV
+* lower at skew_hot. The first-stage loads pay for it at fast_hot, where they keep only
+* 19 mV above vdss at zero signal and 8 mV at the peak of a 0.8 Vppd tone. Fingers stay
+* at 8.5 um, since 17 um fingers read 14 mV more Vsg in the kit's model.
+xm6 outp x1p vdd vdd sg13_lv_pmos w=918u l=0.3u ng=108 as=177p ad=174.4p ps=976.6u pd=959u
+xm7 outn x1n vdd vdd sg13_lv_pmos w=918u l=0.3u ng=108 as=177p ad=174.4p ps=976.6u pd=959u
 
 * output sinks, 30 bias units at IC 1.9, L 1 for output resistance. At 0.6 V of drain
 * voltage each unit gives about 12 uA, so 30 units make 360 uA.
