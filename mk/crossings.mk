@@ -2,7 +2,7 @@
 
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := slow_cold,ss_cold_1v32,ff_hot_1v08,ss_bcs,ff_wcs
-CROSSING_BENCHES := stability startup trim_dac comparator whole
+CROSSING_BENCHES := headroom stability startup trim_dac comparator whole
 CROSSING_OUT := build/crossings
 
 .PHONY: crossings

@@ -18,11 +18,12 @@ xm11 x1n icas c1n vss sg13_lv_nmos w=396u l=0.5u ng=36 as=78.54p ad=75.24p ps=43
 * that pair and cascode keep 26 and 24 mV at skew_hot at the peak of a 0.8 Vppd tone.
 xm12 icas icas tail vss sg13_lv_nmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
-* first-stage loads, IC 11: gm a third of the pair's. L 0.5 keeps
-* the gate area small, so the CMFB mirror pole stays near 100 MHz.
-xm3 x1p pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=12 as=5.805p ad=5.13p ps=36.66u pd=31.56u
+* First-stage loads, IC 7.1. Their source-drain voltage is the second stage's Vsg, so they
+* went from 27 um (IC 11) to 42 um for a lower vdss: 46 mV left at fast_hot at the peak of
+* a 0.8 Vppd tone, against 8 mV. L 0.5 keeps the gate area, and the CMFB mirror pole, in check.
+xm3 x1p pgate vdd vdd sg13_lv_pmos w=42u l=0.5u ng=12 as=9.03p ad=7.98p ps=54.16u pd=46.56u
 * 130 uA each at tt: half the tail plus half the trim DAC
-xm4 x1n pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=12 as=5.805p ad=5.13p ps=36.66u pd=31.56u
+xm4 x1n pgate vdd vdd sg13_lv_pmos w=42u l=0.5u ng=12 as=9.03p ad=7.98p ps=54.16u pd=46.56u
 
 * Tail at IC 0.58 from its own reference, 21 units: about 230 uA for the pair plus the
 * cascode diode's 10 uA. It keeps saturated at -40 C with the input 50 mV low.
@@ -30,9 +31,9 @@ xm5 tail ntail vss vss sg13_lv_nmos w=525u l=1u ng=42 as=103.5p ad=99.75p ps=566
 
 * Second stage, 360 uA each, IC 0.53. Its Vsg sets the first-stage outputs and so the
 * room left for the pair and its cascode. Widened from 272 um (IC 1.8) for a Vsg 74 mV
-* lower at skew_hot. The first-stage loads pay for it at fast_hot, where they keep only
-* 19 mV above vdss at zero signal and 8 mV at the peak of a 0.8 Vppd tone. Fingers stay
-* at 8.5 um, since 17 um fingers read 14 mV more Vsg in the kit's model.
+* lower at skew_hot. The same Vsg is the first-stage loads' source-drain voltage, which is
+* why they run at IC 7. Fingers stay at 8.5 um, since 17 um fingers read 14 mV more Vsg in
+* the kit's model.
 xm6 outp x1p vdd vdd sg13_lv_pmos w=918u l=0.3u ng=108 as=177p ad=174.4p ps=976.6u pd=959u
 xm7 outn x1n vdd vdd sg13_lv_pmos w=918u l=0.3u ng=108 as=177p ad=174.4p ps=976.6u pd=959u
 
