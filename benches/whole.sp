@@ -19,7 +19,7 @@ xdut inp inn outp outn ibias clk trim_en rst_n code_load 0 0 0 0 0 code0 code1 c
 
 .control
 set num_threads=1
-option method=gear
+option method=gear reltol=1e-4
 tran 5n 40u 0 5n
 
 * code and flags at the end of the trim

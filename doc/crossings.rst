@@ -5,8 +5,9 @@ The locked corners pair slow transistors with slow passives and low supply, and 
 fast passives and high supply. The specification's ranges (1.08 to 1.32 V, -40 to 85 C) also
 allow the crossings in between, so before the corners count as closed we run each block's
 shortest bench once at those crossings as well. These runs are not part of CI, which runs only
-the configurations under signoff/. All figures below come from the schematic netlists in
-ngspice 45 with the kit's models.
+the configurations under signoff/. All figures below were simulated in ngspice 45 with the
+kit's models, with the op-amp core (opamp with its cmfb) taken from its extracted layout
+(capacitance only) and the other blocks from their schematics.
 
 Crossing corners
 ----------------
@@ -28,17 +29,17 @@ follows the passives, and tsuga uses no HBT.
 Benches
 -------
 
-Each block gets its shortest bench. The op-amp gets two, because the loops and the headroom of
-the first stage sit in different benches. The bias tree has no bench of its own and shows up
-in the start-up bench, where it has to start from a supply ramp.
+Each block gets its shortest bench. The op-amp gets three, because its closed-loop response,
+its loops and the headroom of its first stage sit in different benches. The bias tree has no
+bench of its own and shows up in the start-up bench, where it has to start from a supply ramp.
 
 ========================== ============ =========================================================
 Block                      Bench        Rows and limits
 ========================== ============ =========================================================
 opamp with cmfb            stability    phase_margin (at least 55 deg), cm_phase_margin (45 deg)
-opamp with cmfb            ac           gain (11.5 to 12.5 dB), bandwidth (1.8 to 3.6 MHz),
-                                        tail_margin (70 mV), pair_margin and cascode_margin
-                                        (20 mV), headroom_swing (0.79 to 0.81 Vppd)
+opamp with cmfb            ac           gain (11.5 to 12.5 dB), bandwidth (1.8 to 3.6 MHz)
+opamp with cmfb            headroom     tail_margin (70 mV), pair_margin, cascode_margin and
+                                        load_margin (20 mV), headroom_swing (0.79 to 0.81 Vppd)
 bias                       startup      startup (at most 10 us)
 trim_dac                   trim_dac     dac_cm_current (at most 0.1 uA)
 comparator                 comparator   comparator_decisions (0), comparator_idle (100 nA)
@@ -47,9 +48,11 @@ whole amplifier with SAR   whole        function (11.5 to 12.5 dB), whole_residu
 ========================== ============ =========================================================
 
 The ac bench reads gain and bandwidth with its input common mode set by the parameter input_cm,
-which the crossing runs put at -50 mV and +50 mV from vdd/2. Its headroom rows cover both ends
-in every run anyway. The stability, startup and whole benches have no such parameter and keep
-their inputs at vdd/2, which for the whole bench is where the tester holds them during the trim.
+which the crossing runs put at -50 mV and +50 mV from vdd/2. The headroom bench covers both ends
+in every run by itself, so it takes no parameter. It finds one device of each role (tail, pair,
+cascode, first-stage load) by its nets in the netlist that signoff hands it, because the
+extraction names every finger on its own. The stability, startup and whole benches keep their
+inputs at vdd/2, which for the whole bench is where the tester holds them during the trim.
 The crossing runs leave mismatch out (``--samples 0``), so the DAC and offset figures are
 nominal and the mismatch rows (dac_dnl and the offset rows) are not run here.
 
@@ -64,15 +67,18 @@ at the end if any row missed. For the ac bench it runs
    signoff sim crossings/crossings.toml ac --corner slow_cold,ss_cold_1v32,ff_hot_1v08,ss_bcs,ff_wcs \
      --at input_cm=-0.05,0.05 -j 2 --out build/crossings/ac
 
-and for each of stability, startup, trim_dac, comparator and whole the same command with
-``--samples 0`` in place of ``--at``. Each bench leaves its table in
-build/crossings/BENCH/spec/table.md. The whole set takes about 3.5 minutes on two cores.
+and for each of headroom, stability, startup, trim_dac, comparator and whole the same command
+with ``--samples 0`` in place of ``--at``. Each bench leaves its table in
+build/crossings/BENCH/spec/table.md. The whole set takes about 10 minutes on two cores.
 
 Results
 -------
 
-Every row was met at every crossing, and no block stopped working. In the ac rows the two
-figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
+Every row was met at every crossing, and no block stopped working once the whole bench had
+its tighter tolerance (see below).
+In the ac rows the two figures of gain and bandwidth are for the input common mode at -50 and
++50 mV. The headroom figures are the least over both common-mode ends, both sides, zero signal
+and the tone.
 
 .. list-table::
    :header-rows: 1
@@ -84,16 +90,19 @@ figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
      - Result
    * - slow_cold
      - ac
-     - gain 12.02 and 12.01 dB, bandwidth 2.07 and 2.08 MHz, tail 78.2 mV, pair 40.2 mV,
-       cascode 134.4 mV
+     - gain 12.01 and 12.01 dB, bandwidth 2.07 and 2.08 MHz
+     - met
+   * - slow_cold
+     - headroom
+     - tail 78.1 mV, pair 40.2 mV, cascode 134.5 mV, load 307.8 mV
      - met
    * - slow_cold
      - stability
-     - differential 89.0 deg, common mode 70.9 deg
+     - differential 86.1 deg, common mode 66.2 deg
      - met
    * - slow_cold
      - startup
-     - settled after 1.20 us
+     - settled after 1.19 us
      - met
    * - slow_cold
      - trim_dac
@@ -109,12 +118,15 @@ figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
      - met
    * - ss_cold_1v32
      - ac
-     - gain 12.02 and 12.02 dB, bandwidth 2.10 and 2.11 MHz, tail 178.8 mV, pair 46.8 mV,
-       cascode 264.2 mV
+     - gain 12.02 and 12.02 dB, bandwidth 2.10 and 2.11 MHz
+     - met
+   * - ss_cold_1v32
+     - headroom
+     - tail 178.8 mV, pair 46.8 mV, cascode 264.4 mV, load 298.0 mV
      - met
    * - ss_cold_1v32
      - stability
-     - differential 89.2 deg, common mode 71.9 deg
+     - differential 86.1 deg, common mode 67.0 deg
      - met
    * - ss_cold_1v32
      - startup
@@ -134,16 +146,19 @@ figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
      - met
    * - ff_hot_1v08
      - ac
-     - gain 11.97 and 11.97 dB, bandwidth 2.98 and 2.99 MHz, tail 177.3 mV, pair 29.3 mV,
-       cascode 78.1 mV
+     - gain 11.98 and 11.98 dB, bandwidth 2.99 and 3.00 MHz
+     - met
+   * - ff_hot_1v08
+     - headroom
+     - tail 177.0 mV, pair 29.3 mV, cascode 78.5 mV, load 54.5 mV
      - met
    * - ff_hot_1v08
      - stability
-     - differential 79.4 deg, common mode 63.6 deg
+     - differential 76.7 deg, common mode 59.0 deg
      - met
    * - ff_hot_1v08
      - startup
-     - settled after 1.14 us
+     - settled after 1.13 us
      - met
    * - ff_hot_1v08
      - trim_dac
@@ -155,20 +170,23 @@ figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
      - met
    * - ff_hot_1v08
      - whole
-     - code -5, residual 0.04 mV, gain 11.97 dB, done
+     - code -5, residual 0.05 mV, gain 11.98 dB, done
      - met
    * - ss_bcs
      - ac
-     - gain 12.00 and 12.00 dB, bandwidth 2.91 and 2.93 MHz, tail 110.1 mV, pair 33.9 mV,
-       cascode 53.1 mV
+     - gain 12.00 and 12.00 dB, bandwidth 2.92 and 2.94 MHz
+     - met
+   * - ss_bcs
+     - headroom
+     - tail 109.9 mV, pair 33.9 mV, cascode 53.4 mV, load 162.3 mV
      - met
    * - ss_bcs
      - stability
-     - differential 81.5 deg, common mode 63.2 deg
+     - differential 78.8 deg, common mode 58.4 deg
      - met
    * - ss_bcs
      - startup
-     - settled after 1.31 us
+     - settled after 1.30 us
      - met
    * - ss_bcs
      - trim_dac
@@ -184,16 +202,19 @@ figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
      - met
    * - ff_wcs
      - ac
-     - gain 11.97 and 11.97 dB, bandwidth 2.05 and 2.06 MHz, tail 277.9 mV, pair 37.7 mV,
-       cascode 206.2 mV
+     - gain 11.98 and 11.98 dB, bandwidth 2.05 and 2.06 MHz
+     - met
+   * - ff_wcs
+     - headroom
+     - tail 277.5 mV, pair 37.7 mV, cascode 206.8 mV, load 47.1 mV
      - met
    * - ff_wcs
      - stability
-     - differential 83.4 deg, common mode 70.0 deg
+     - differential 80.4 deg, common mode 65.8 deg
      - met
    * - ff_wcs
      - startup
-     - settled after 1.12 us
+     - settled after 1.11 us
      - met
    * - ff_wcs
      - trim_dac
@@ -205,9 +226,16 @@ figures of gain and bandwidth are for the input common mode at -50 and +50 mV.
      - met
    * - ff_wcs
      - whole
-     - code -5, residual -0.10 mV, gain 11.97 dB, done
+     - code -5, residual -0.10 mV, gain 11.98 dB, done
      - met
 
-The closest calls are the tail at slow_cold (78.2 mV against 70 mV), which the crossings do not
-make worse, and the pair at ff_hot_1v08 (29.3 mV against 20 mV). The passives move the
-bandwidth most: ss_bcs reads 2.93 MHz, ff_wcs 2.05 MHz, both well inside 1.8 to 3.6 MHz.
+The closest calls are the tail at slow_cold (78.1 mV against 70 mV), which the crossings do not
+make worse, and the pair at ff_hot_1v08 (29.3 mV against 20 mV). The first-stage loads keep
+47.1 mV at ff_wcs and 54.5 mV at ff_hot_1v08, where the fast PMOS gives the second stage its
+lowest Vsg. The common-mode loop has its least margin at ss_bcs (58.4 deg). The passives move
+the bandwidth most: ss_bcs reads 2.94 MHz, ff_wcs 2.05 MHz, both well inside 1.8 to 3.6 MHz.
+
+The whole bench at ss_bcs first stopped at 3.0 us, during the trim, with "timestep too small".
+The same run had passed with the first-stage loads at 27 um. The bench now runs with
+``option method=gear reltol=1e-4``, and the whole bench was run again at all five crossings
+with it. The other crossings gave the same codes and residuals as before the change.
