@@ -43,15 +43,19 @@ class Setup:
         self.netlist = environment("SIGNOFF_NETLIST")
         self.work = Path(environment("SIGNOFF_DIR"))
         self.temperature = environment("SIGNOFF_TEMP")
-        osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         # ngspice folds the deck to lower case, paths in sim_args included, so the compiled
         # design goes into the run folder and is named there without a path
         design = ROOT / "build" / "rtl" / "sar.vvp"
         if not design.is_file():
             fail(f"{design} is missing, run make rtl")
         shutil.copy(design, self.work / DESIGN)
-        (self.work / ".spiceinit").write_text(
-            "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+        write_spiceinit(self.work)
+
+
+def write_spiceinit(work):
+    osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (work / ".spiceinit").write_text(
+        "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
 
 
 def top_level():
@@ -114,6 +118,11 @@ def run(setup, name, body, temperature=None):
     code, text = run_guarded(setup.work, deck.name, setup.work / f"{name}.log")
     if code != 0:
         fail(f"ngspice stopped with {code} in {name}, see {name}.log")
+    return figures(text, name)
+
+
+def figures(text, name):
+    """The figures a run echoed as name = number."""
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cosim import OSDI, FIGURE, environment, fail, need
+from cosim import environment, fail, figures, need, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 SUBCKT = "opamp"
@@ -205,7 +205,6 @@ def main():
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
     work = Path(environment("SIGNOFF_DIR"))
-    osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
     try:
         roles = read_roles(netlist)
@@ -213,8 +212,7 @@ def main():
         fail(f"{netlist}: {error}")
     print("devices: " + ", ".join(f"{role} {instance}" for role, instance in roles.items()), file=sys.stderr)
 
-    (work / ".spiceinit").write_text(
-        "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+    write_spiceinit(work)
     deck = work / "headroom.sp"
     deck.write_text(f"* tsuga headroom\n{header}\n.include {netlist}\n{amplifier()}\n{BENCH}\n"
                     f"{control(roles)}\n.end\n")
@@ -228,14 +226,7 @@ def main():
     if re.search(r"(?m)^\s*error", text, re.IGNORECASE):
         fail(f"ngspice reported an error, see {log}")
 
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                fail(f"unreadable value in '{line.strip()}'")
+    values = figures(text, "headroom")
 
     # zero signal and over the tone, both sides, both common modes
     cases = [f"{side}_{label}_{when}" for side in ("p", "n") for label in COMMON_MODES
