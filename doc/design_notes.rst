@@ -1,10 +1,10 @@
 Design notes
 ============
 
-These notes keep what the first cut of tsuga taught us: the failures met on the way, their
-cause and fix, and the numbers the device sizes rest on. Figures come from the schematic
-(no layout is extracted yet) in ngspice 45 with the kit's PSP models, from the runs named in
-each section.
+These notes keep what the first cut of tsuga and its layout taught us: the failures met on the
+way, their cause and fix, and the numbers the device sizes rest on. Figures come from ngspice 45
+with the kit's PSP models, from the runs named in each section, and each says whether the
+op-amp core in it was the schematic or the extraction of the drawn core.
 
 Specific current
 ----------------
@@ -27,25 +27,32 @@ L (um) NMOS (nA/sq)   PMOS (nA/sq)
 Op-amp devices
 --------------
 
-Operating point at tt (1.2 V, 27 C), closed loop with the next-stage load, from a scratch
-run of the op-amp with its bias and feedback network.
+Operating point at tt (1.2 V, 27 C), closed loop with the next-stage load, from a scratch run
+of the stability bench's circuit on the schematic. IC uses the specific current above at each
+device's length.
 
 ============================ ============ ======== ========== ======
 Device                       W/L (um)     Id (uA)  gm (mS)    IC
 ============================ ============ ======== ========== ======
-Input pair xm1, xm2          300/0.8      115      2.78       0.39
-Pair cascodes xm10, xm11     264/0.5      115      2.93       0.29
-Cascode bias diode xm12      2.2/0.5      10.4     0.136      3.1
-Tail xm5                     525/1        240      5.36       0.58
-First-stage loads xm3, xm4   27/0.5       130      1.00       11
-Second stage xm6, xm7        272/0.3      359      5.52       1.8
-Output sinks xm8, xm9        240/1        358      5.74       1.9
-CMFB pair                    26/1         33       0.56       1.6
-CMFB diode loads             6.75/0.5     33       0.25       11
-CMFB tail                    150/1        67       1.50       0.56
+Input pair xm1, xm2          300/0.8      118      2.86       0.40
+Pair cascodes xm10, xm11     396/0.5      118      3.21       0.20
+Cascode bias diode xm12      2.1/0.5      10.4     0.133      3.3
+Tail xm5                     525/1        247      5.49       0.60
+First-stage loads xm3, xm4   42/0.5       135      1.22       7.4
+Second stage xm6, xm7        918/0.3      359      7.92       0.53
+Output sinks xm8, xm9        240/1        359      5.75       1.9
+CMFB pair                    26/1         35       0.57       1.7
+CMFB diode loads             10.5/0.5     35       0.31       7.6
+CMFB tail                    150/1        67       1.50       0.57
 Bias diode (ibias)           8/1          10       0.17       1.6
 Tail reference diode         25/1         10.7     0.24       0.54
 ============================ ============ ======== ========== ======
+
+The second stage runs at a low inversion coefficient on purpose. Its Vsg sets the first-stage
+outputs, and with them the room that is left for the pair and its cascode above the tail. The
+first-stage loads see that same Vsg as their source-drain voltage, so they run at IC 7 rather
+than the IC 11 of the first cut. The headroom bench reads all three at zero signal and over a
+0.8 Vppd tone (see the failures below).
 
 Poly resistors make noise
 -------------------------
@@ -53,15 +60,17 @@ Poly resistors make noise
 ``make rppd-noise`` runs ``benches/rppd_noise.sp``: a 10 kohm rppd in .noise gives
 12.87 nV/rtHz against sqrt(4kTR) = 12.87 nV/rtHz at 27 C, so the kit's r3_cmc resistors carry
 their thermal noise and the noise row counts the feedback network. At tt the noise bench gives
-33.5 uVrms over 0.1 to 2.5 MHz, of which the resistors account for about 31 uVrms.
+33.3 uVrms over 0.1 to 2.5 MHz with the extracted core, of which the resistors account for
+about 31 uVrms.
 
 Decision noise of the trim
 --------------------------
 
 Devices are silent in a transient run, so the trim benches see no noise. The noise bench also
 prints the amplifier's differential output noise over 1 kHz to 1 GHz, which is what the
-comparator sees at each decision: 218 uVrms at tt, or 55 uVrms referred to the input.
-Three sigma of that is 0.16 mV at the input, inside the budget's 0.27 mV line together with the
+comparator sees at each decision: 214 uVrms at tt and 243 uVrms at worst (slow_cold) with the
+extracted core, or 54 and 61 uVrms referred to the input. Three sigma of the worst is 0.18 mV
+at the input, inside the budget's 0.27 mV line together with the
 comparator's own noise divided by four.
 
 Comparator
@@ -86,25 +95,95 @@ Open-loop HD3
 -------------
 
 The plan budgets the op-amp's own HD3 at -42 dBc when it drives 0.8 Vppd into its loads, to
-give -64 dBc closed loop with the loop gain at 3 MHz. The opamp_hd3 bench, run by ``make opamp-hd3``
-at the four corners (signoff skips it in CI because no row reads it), holds the op-amp open at 1 MHz with a DC servo below 1 Hz,
-loads it with the next stage and with Rf and Cf to the virtual ground, and sets the input for
-0.8 Vppd out.
+give -64 dBc closed loop with the loop gain at 3 MHz. The opamp_hd3 bench, run by
+``make opamp-hd3`` at the five corners (signoff skips it in CI because no row reads it), holds
+the op-amp open at 1 MHz with a DC servo, loads it with the next stage and with Rf and Cf to
+the virtual ground, and sets the input for 0.8 Vppd out. Open loop, the output drifts for tens
+of microseconds while the dominant pole settles, so the bench runs 40 us and reads only the
+last 4 us. HD2 is printed beside HD3 as a check on that. The figures below are from the
+extracted core.
 
-=========== ================= ==============
-Corner      Input (mVpp)      HD3 (dBc)
-=========== ================= ==============
-tt          6.7               -42.8
-slow_cold   7.6               -40.4
-slow_hot    9.7               -41.9
-fast_hot    6.0               -51.1
-=========== ================= ==============
+=========== ================= ============== ==============
+Corner      Input (mVpp)      HD2 (dBc)      HD3 (dBc)
+=========== ================= ============== ==============
+tt          7.0               -65.3          -70.4
+slow_cold   8.0               -62.8          -70.6
+slow_hot    10.1              -63.3          -68.9
+fast_hot    6.3               -67.3          -68.4
+skew_hot    7.6               -65.4          -67.0
+=========== ================= ============== ==============
 
-The slow corners miss the budget's -42 dBc by up to 1.6 dB. Open loop, the input pair has to
-take several millivolts, and its own third-order term dominates there. Closed loop the pair
-sees only the error voltage, about 40 times smaller, so that term falls by some 60 dB, and the
-hd3 row reads -85.2 dBc at worst against -60. The budget line was written for the second
-stage alone, and this run does not separate the two stages.
+Every corner meets the -42 dBc budget by 25 dB or more, and the closed-loop hd3 row reads
+-86.1 dBc at worst. The bench drives one input only, so the input common mode moves with half
+the signal, and that, with the small asymmetry of the drawn core, is where the remaining HD2
+comes from. Read over 2 to 6 us, the same bench gave -41.9 dBc of HD3 and -38.6 dBc of HD2 at
+slow_hot, because the record was still drifting (see the failures below).
+
+Layout of the core
+------------------
+
+The op-amp and its CMFB are drawn together as one cell, opamp, by ``layout/opamp.py``
+(``make layout`` writes build/layout/opamp.gds, and ``make layout-png`` draws
+doc/opamp_layout.png from it). The script places the kit's PCells one at a time and draws every
+wire itself. It reads each device's W, L and finger count from spice/opamp.sp and
+spice/cmfb.sp, so a resize needs no edit of the layout.
+
+.. image:: opamp_layout.png
+   :width: 60%
+
+The NMOS rows sit at the bottom, from the tails up through the input pair, the cascodes and the
+output sinks. The PMOS rows (second stage, then the first-stage loads beside the CMFB diodes)
+share one n-well with its own tie ring. Above the well are the nulling resistors, the Miller
+capacitors on either side of a centre column that holds the two CMFB sense capacitors, and the
+four-segment sense resistors along the top edge. Signal trunks for the two halves run on Metal4,
+mirrored about the cell's centre line, and the horizontal Metal3 tracks over each row pick them
+up.
+
+Matching choices:
+
+* The input pair is a common-centroid cross-quad, ABBA in the lower row and BAAB in the upper
+  one, with a dummy at each end of both rows.
+* The loads, cascodes, second-stage halves, sinks and the CMFB pair are interdigitated ABBA,
+  each row with a dummy at both ends. A dummy is one Metal1 sheet tied to its rail, so LVS
+  drops it.
+* The tail is split in two halves around the CMFB tail, so both sides of the pair see the same
+  surroundings.
+* The Miller capacitors and the nulling resistors are mirror images of each other, with equal
+  surroundings. Each 100 kohm sense resistor is four straight 48 um rppd segments in series
+  rather than one bent resistor, because the kit's extraction reads a bend as extra length.
+* Every NMOS row has a substrate-tie stripe above and below it, joined to a ring around the
+  whole cell, so every N+ area lies well within the 20 um of LU.b.
+
+signoff's extraction of the GDS (capacitance only) gives a core area of 27,752 um2 (173 by
+160 um) and 2,104 fF of wiring capacitance in all (figures opamp.area_um2 and opamp.wiring_fF
+of ``signoff run signoff/opamp.toml``). The schematic's wire loads were
+estimates of 30 fF on each first-stage output and 40 fF on each output. The drawn first cut,
+with the 272 um second stage, gave 138 and 133 fF on x1p and x1n, 207 and 196 fF on the
+outputs and 261 fF on the tail, so the estimates were several times low. The two halves
+differ by a few femtofarads, because the CMFB wiring runs on the left only. The extracted core
+keeps every binding row, and the README's results table gives both netlists side by side.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff's faults check applies to a copy of
+the project. The check passes only when the row or check named below fails with the patch in.
+
+================================ ====================== ===========================================
+Patch                            Fails                  Slip
+================================ ====================== ===========================================
+sar_rising_edge.patch            logic_bench            The SAR acts on the comparator's deciding
+                                                        edge, so it uses the previous decision.
+feedback_cap_crossed.patch       phase_margin           Each Cf returns to the opposite output.
+                                                        Gain and bandwidth still pass at tt on
+                                                        the schematic, so only the stability
+                                                        bench can catch it.
+opamp_input_trunk_mirrored.patch lvs (opamp)            The inp trunk of the layout is drawn at
+                                                        the inn trunk's place, shorting the pair's
+                                                        gates.
+================================ ====================== ===========================================
+
+The circuit fault that must move a figure of the model comes with the model.
 
 Failures met and their fixes
 ----------------------------
@@ -143,8 +222,8 @@ Cascode out of saturation at slow_hot
    triode at slow_hot with the input common mode 50 mV high, where only 0.261 V is left between
    the first-stage outputs and the tail. The cascodes went to IC 0.29 (264/0.5 um) for a lower
    saturation voltage, the second stage to 272/0.3 um at 360 uA for a lower Vsg, and the bias
-   diode to IC 3.1 to share what is left. Pair and cascode now keep 12 mV each there, and rows
-   pair_margin and cascode_margin watch both.
+   diode to IC 3.1 to share what is left. Pair and cascode then kept 12 mV each there at zero
+   signal, which the skew corner and the swing peak later showed to be too little (below).
 
 Mirrors 20 to 30% high
    The lv NMOS gains about 20% of drain current between the diode's 0.3 V and a branch at 0.5 to
@@ -191,3 +270,72 @@ Design file not found from an upper-case path
    In a checkout whose path had capitals, every trim ended with done low: ngspice folds the deck
    to lower case, the path in d_cosim's sim_args included, and Icarus could not open the design.
    cosim.py now copies build/rtl/sar.vvp into the run folder and names it there without a path.
+
+Cascode in triode at the skew corner
+   At fs, 1.08 V and 85 C the slow PMOS raises the second stage's Vsg, which pulls the
+   first-stage outputs down, while the fast NMOS lifts the tail. With the input common mode
+   50 mV high the cascode sat 17.3 mV into triode at zero signal and 31.5 mV at the peak of a
+   0.8 Vppd tone, where the first-stage nodes swing about 15 mV. The second stage went from
+   272/0.3 um (IC 1.8) to 918/0.3 um (IC 0.53), which lowers its Vsg by 74 mV there, the
+   cascodes to 396/0.5 um (IC 0.2) and the bias diode to IC 3.3. Pair and cascode now keep 26
+   and 24 mV at skew_hot at the swing peak. Fingers stay at 8.5 um, because 17 um fingers read
+   14 mV more Vsg in the kit's model. The wider second stage raised the phase margin, because
+   its higher gm outweighs the extra gate capacitance.
+
+First-stage loads near triode at fast_hot
+   The loads' source-drain voltage is the second stage's Vsg, so the same change left them
+   only 19 mV above vdss at zero signal and 8 mV at the swing peak at fast_hot. They went from
+   27/0.5 um (IC 11) to 42/0.5 um (IC 7), with the CMFB diodes scaled to keep 1:4, and now keep
+   46 mV. The larger gate area moved the CMFB mirror pole down and cost about 2.6 degrees of
+   common-mode phase margin (58.8 degrees at skew_hot against 45). A new row, load_margin,
+   watches them.
+
+Margins read at zero signal only
+   The pair and cascode rows used to read the operating point. They now take the least margin
+   over both sides, both input common modes, zero signal and the last two periods of a settled
+   0.8 Vppd tone at 1 MHz, in the headroom bench.
+
+Device probes on the extracted core
+   The ac bench probed the pair, cascode and tail by instance name (xm1, xm10, xm5). The
+   extraction names each finger on its own (X0, X1, ...) and writes some with drain and source
+   swapped, so the bench stopped with "no such device". The headroom bench now reads the
+   netlist that signoff hands it and finds one finger of each role by its drain, gate and
+   source nets, in the normal orientation. tests/test_headroom.py covers the search.
+
+Open-loop HD3 read during settling
+   The opamp_hd3 bench read its harmonics over 2 to 6 us, while the open-loop output was still
+   drifting from 113 to 27 mV as the dominant pole settled. The drift showed up as -38.6 dBc of
+   HD2 and -41.9 dBc of HD3 at slow_hot, and we blamed the input pair. The bench now runs 40 us
+   and reads the last 4 us, and prints HD2 beside HD3, which gives -66.4 dBc of HD3 at slow_hot
+   on the first cut's netlist.
+
+Phase margin above 180 degrees
+   With the Miller capacitors tried on the opposite outputs (a candidate planted fault), the
+   stability bench printed a margin of 339 degrees and the row passed, although a transient
+   showed the amplifier slewing rail to rail. ngspice's continuous phase sat a whole turn high
+   at crossover. The bench now takes the crossover phase into (-360, 0], which reads -21
+   degrees for that case.
+
+Whole bench stopped at a crossing
+   At the ss_bcs crossing the whole bench stopped with "timestep too small" at 3 us on the
+   extracted core. The deck now runs with gear and reltol=1e-4, as the other transient benches
+   do.
+
+Wire loads refused by LVS
+   signoff's LVS refused the schematic's cparasitic wire loads inside the op-amp as ideal
+   elements. They were removed from spice/opamp.sp and spice/cmfb.sp, because the extraction
+   now brings the real wiring. The loads on nets outside the core stay in spice/tsuga.sp.
+
+Layout rule misses on the first drawing
+   Small pads failed the metal minimum-area rules (0.144 um2 on Metal2 and Metal3), and
+   short gate lines failed Metal1's. The pads are now 0.4 by 0.4 um, and gate lines run at
+   least 0.3 um past their via. Via2 and Via3 came out 5 nm off size, because each edge was
+   snapped to the 5 nm grid on its own. The script now snaps the centre and draws the exact
+   size. Three Via1s on single-finger gate lines missed the V1.c1 end cap, and the longer gate
+   lines fixed those too.
+
+Second stage against the well's tie ring
+   Once the second stage became the widest row, its end dummies reached the n-well's tie ring,
+   whose diffusion crossed their gates and made two extra devices with floating gates, so LVS
+   failed. The PMOS rows now keep 2.4 um clear of the ring.
+

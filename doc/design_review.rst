@@ -55,10 +55,10 @@ Review of the plan
      - HD3 was budgeted with the loop gain at 1 MHz, but the third harmonic at 3 MHz sees less.
      - high
      - The budget uses abs(1 + T) at 3 MHz. The op-amp's own HD3 must be at most -42 dBc.
-     - Row hd3 at every corner (-85.2 dBc at worst). The open-loop run of the op-amp at the
-       four corners, ``make opamp-hd3`` (bench opamp_hd3, outside CI), gives -40.4 to -51.1 dBc and misses
-       the budget's -42 dBc at slow_cold and slow_hot, because open loop the input pair takes
-       7.6 mVpp and its own distortion dominates (see the design notes).
+     - Row hd3 at every corner. The open-loop run of the op-amp at the five corners,
+       ``make opamp-hd3`` (bench opamp_hd3, outside CI), gives -67.0 to -70.6 dBc on a settled
+       record with the extracted core, so the op-amp meets its -42 dBc budget with 25 dB to
+       spare (see the design notes and row 18, which corrected an earlier reading).
    * - 6
      - A fixed 0.2 Vppd input gives only 0.72 to 0.75 Vppd at 1 MHz, so HD3 read 1 to 2 dB
        better than at the specified swing.
@@ -119,9 +119,11 @@ Second reading of the plan
    * - 13
      - No bench judges the binding rows on the extracted op-amp, though the op-amp is drawn.
      - medium
-     - The drawn core gets its own configuration of kind analog that reruns the closed-loop
-       benches with the extracted core inside the schematic top level, to the same limits.
-     - Not built yet. The rule stands in the description of layout_core in signoff/pending.
+     - The drawn core gets its layout key in signoff/tsuga.toml, so every bench of the models
+       configuration simulates the extracted core inside the schematic top level, to the same
+       limits. The core also has its own configuration of kind analog (signoff/opamp.toml).
+     - Every binding row in ``signoff run signoff/tsuga.toml`` at the five corners, and row
+       phase_margin of signoff/opamp.toml, both on the extracted core.
 
 Review of the changed plan
 --------------------------
@@ -143,8 +145,8 @@ Review of the changed plan
      - medium
      - Cascodes at IC 0.29 (264/0.5 um), second stage at 272/0.3 um and 360 uA for a lower Vsg,
        and the cascode bias diode set so that both devices keep 12 mV at slow_hot.
-     - Rows pair_margin and cascode_margin (ac bench, at least 0 mV at input common modes of
-       vdd/2 +- 50 mV) at every corner.
+     - Rows pair_margin and cascode_margin at every corner. They were at least 0 mV at zero
+       signal on the ac bench, and row 17 raised them to 20 mV at the swing peak.
    * - 15
      - Every mismatch sample is below 2 mV before trim and ends at code -1, 0 or +1, so a dead
        trim or a wrong weight of the large cells would still pass the offset rows.
@@ -159,4 +161,54 @@ Review of the changed plan
      - The budget is restated from the measured figures: 58 to 65 dB of DC gain, differential
        loop crossover 49 to 69 MHz, HD3 -85 dBc or better. The margin after extraction is
        watched by the analog configuration of the drawn core.
-     - Rows bandwidth and hd3 at every corner. The extracted run is not built yet.
+     - Rows bandwidth and hd3 at every corner, on the extracted core since the core was drawn.
+
+Review of the first circuit
+---------------------------
+
+The landed netlists and benches were run and probed at the locked corners and at a skew corner
+(fs, 1.08 V, 85 C with bcs passives), which the lock then gained as skew_hot. No binding row
+failed. These are the faults that the probes showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At skew_hot with the input common mode 50 mV high, the cascode sat 17.3 mV into triode
+       and the pair kept 3.8 mV. At slow_hot with 0.8 Vppd out the first-stage nodes swing
+       about +-15 mV, and at the peak the cascode went 1.6 mV into triode. The margin rows ran
+       only at zero signal and on four corners.
+     - medium
+     - The second stage went to IC 0.53 (918/0.3 um), which lowers its Vsg by 74 mV at
+       skew_hot and lifts the first-stage outputs with it. The cascodes went to IC 0.19 and
+       the bias diode to IC 3.3. The first-stage loads, whose drain voltage is that same Vsg,
+       then kept only 8 mV at the swing peak at fast_hot, so they went to a lower inversion
+       coefficient as well (see the design notes).
+     - Rows pair_margin, cascode_margin and load_margin (headroom bench, at least 20 mV over
+       both sides, input common modes of vdd/2 +- 50 mV, zero signal and a settled 0.8 Vppd
+       tone at 1 MHz) at every corner on the extracted core, with row headroom_swing holding
+       the tone at 0.79 to 0.81 Vppd. The crossings in doc/crossings.rst run the same bench.
+   * - 18
+     - The opamp_hd3 bench read -41.9 dBc at slow_hot with HD2 at -38.6 dBc, which a symmetric
+       netlist cannot make. Its 2 to 6 us window held the open-loop pole's settling. The design
+       notes blamed the input pair, which was wrong.
+     - medium
+     - The bench runs 40 us and reads the last 4 us, and benches/harmonics.py prints HD2 beside
+       HD3. The notes were corrected.
+     - ``make opamp-hd3`` at the five corners, recorded in the design notes, and the tests of
+       benches/harmonics.py on a known square term and on a drifting record.
+   * - 19
+     - The trim DAC's reference cascode sat 21 mV into triode at slow_cold and 36 mV at
+       slow_hot.
+     - low
+     - Kept, with the reason in its comment. Its drain sits 4 to 13 mV below the cells' drains
+       over the five corners, which moves the unit current by at most 0.3% (2.000 to 2.006 uA
+       from 2 uA), the same for every cell.
+     - Row dac_dnl, the trim_mid and trim_limit rows at every corner, and the unit current that
+       the trim_dac bench prints.

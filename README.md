@@ -23,15 +23,20 @@ residual is half a step.
 
 The op-amp is a two-stage Miller amplifier with a cascoded NMOS input pair, PMOS loads driven by
 a continuous-time CMFB, a PMOS common-source second stage and cap_cmim Miller capacitors with
-rppd nulling resistors. The design, its device table and the failures met on the way are in
-[doc/design_notes.rst](doc/design_notes.rst), and the design review with the test that covers
-each finding is in [doc/design_review.rst](doc/design_review.rst).
+rppd nulling resistors. The op-amp and its CMFB are drawn as one layout cell from the kit's
+PCells (173 by 160 um), and every bench simulates that drawn core as extracted, with the other
+blocks as schematics. The design, its device table, the layout and the failures met on the way
+are in [doc/design_notes.rst](doc/design_notes.rst), the design review with the test that covers
+each finding is in [doc/design_review.rst](doc/design_review.rst), and the runs at the corners
+between the locked ones are in [doc/crossings.rst](doc/crossings.rst).
+
+![op-amp core layout](doc/opamp_layout.png)
 
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
-| opamp | spice/opamp.sp | Two-stage Miller op-amp with cascoded NMOS pair; includes the CMFB |
+| opamp | spice/opamp.sp, layout/opamp.py | Two-stage Miller op-amp with cascoded NMOS pair; includes the CMFB. Drawn by the script into build/layout/opamp.gds |
 | cmfb | spice/cmfb.sp | rppd sense with cmim bypass, NMOS pair against the internal VCM, PMOS diode into the loads |
 | bias | spice/bias.sp | Mirror tree from ibias, tail reference, cascode bias current, DAC unit current |
 | trim_dac | spice/trim_dac.sp | Cells of 0.5, 1, 2, 4 and 8 units of 2 uA, each two steered halves, cascoded |
@@ -58,35 +63,53 @@ each finding is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), simulated in ngspice 45 with
-the kit's models at the four locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
-wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). They were
-made by `make test`, which runs `signoff run signoff/tsuga.toml` whole; the table gives the worst
-corner of each row and the range over the corners.
+The binding rows come from the drawn op-amp core as extracted by signoff (capacitance only),
+with the bias, trim DAC, comparator, feedback network and logic cells as schematics, simulated
+in ngspice 45 with the kit's models at the five locked corners: tt (1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_hot (ff, 1.32 V,
+85 C, bcs) and skew_hot (fs, 1.08 V, 85 C, bcs). The extracted figures were made by `make test`,
+which runs `signoff run` on signoff/tsuga.toml and signoff/opamp.toml. The schematic figures
+were made by `signoff sim signoff/tsuga.toml` on the same benches with `--schematic`. Each
+column gives the worst corner of the row, and the last one the range over the corners on the
+extracted core. The offset rows draw 10 mismatch samples at each of their corners, and the
+extraction draws mismatch finger by finger, so the two columns see different samples there.
 
-| Row | Limit | Worst (corner) | Range |
-|---|---|---|---|
-| Passband gain at 100 kHz | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
-| -3 dB bandwidth | 1.8 to 3.6 MHz | 2.01 MHz (slow_hot) | 2.01 to 3.03 MHz |
-| Differential phase margin | at least 55 deg | 77.4 deg (fast_hot) | 77.4 to 86.8 deg |
-| CMFB phase margin | at least 45 deg | 62.0 deg (fast_hot) | 62.0 to 68.1 deg |
-| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc (stretch -66) | -85.2 dBc (slow_hot) | -89.5 to -85.2 dBc |
-| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 39.1 uVrms (slow_hot) | 30.7 to 39.1 uVrms |
-| Offset after trim at 27 C, 10 mismatch samples a corner | at most 2 mV | 0.69 mV (fast_hot) | 0.003 to 0.69 mV |
-| Offset before trim at 27 C (reported) | none | 1.16 mV | 0.03 to 1.16 mV |
-| Offset at -40 and 85 C, code held from 27 C (stretch) | at most 3 mV | 0.69 mV (85 C) | 0.005 to 0.69 mV |
-| Supply current, tt | at most 1.6 mA | 1.11 mA | |
-| Output common mode settled after a 1 us supply ramp | at most 10 us | 1.31 us (slow_hot) | 1.09 to 1.31 us |
-| Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
-| Whole circuit, offset left after trimming 5.3 mV (project row) | +-2 mV | -0.46 mV (tt) | -0.46 to 0.53 mV, codes -5 and -6 |
-| SAR bench failures, outputs unknown after reset | 0, 0 | 0, 0 | |
+| Row | Limit | Schematic, worst | Extracted, worst | Extracted, range |
+|---|---|---|---|---|
+| Passband gain at 100 kHz | 11.5 to 12.5 dB | 11.99 dB (fast_hot) | 11.99 dB (fast_hot) | 11.99 to 12.01 dB |
+| -3 dB bandwidth | 1.8 to 3.6 MHz | 2.00 MHz (slow_hot) | 2.00 MHz (slow_hot) | 2.00 to 3.03 MHz |
+| Differential phase margin | at least 55 deg | 78.7 deg (fast_hot) | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
+| Same row in signoff/opamp.toml | at least 55 deg | | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
+| CMFB phase margin | at least 45 deg | 60.5 deg (skew_hot) | 58.8 deg (skew_hot) | 58.8 to 66.2 deg |
+| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc (stretch -66) | -86.4 dBc (skew_hot) | -86.1 dBc (skew_hot) | -90.9 to -86.1 dBc |
+| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 38.9 uVrms (slow_hot) | 38.9 uVrms (slow_hot) | 30.6 to 38.9 uVrms |
+| Offset after trim at 27 C, 10 samples at each of tt, slow_cold, fast_hot, skew_hot | at most 2 mV | 0.69 mV (fast_hot) | 0.65 mV (slow_cold) | 0.006 to 0.65 mV |
+| Offset before trim at 27 C (reported) | none | 1.14 mV (slow_cold) | 1.35 mV (slow_cold) | 0.06 to 1.35 mV |
+| Offset at -40 and 85 C, code held from 27 C (stretch) | at most 3 mV | 0.70 mV (85 C) | 0.81 mV (85 C) | 0.005 to 0.81 mV |
+| Supply current, tt | at most 1.6 mA | 1.107 mA | 1.107 mA | |
+| Output common mode settled after a 1 us supply ramp | at most 10 us | 1.31 us (slow_hot) | 1.30 us (slow_hot) | 1.08 to 1.30 us |
+| Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
+| SAR bench failures, outputs unknown after reset | 0, 0 | | 0, 0 (Icarus, no corner) | |
 
-The project's own rows, in the same run: the tail stays 77 mV above saturation at slow_cold with
-the input common mode 50 mV low, the pair and its cascode keep at least 12 mV at slow_hot with it
-50 mV high, a 7.6 mV offset forced at the input trims to code -7 or -8 with at most 0.40 mV left,
-16 mV gives code -15 with limit set, the DAC's common-mode current moves by less than 0.1 nA over
-all codes, and its DNL stays below 0.093 LSB over 10 mismatch samples. The model rows and the
-logic's flow rows are not built yet and stand in [signoff/pending](signoff/pending).
+The project's own rows, from the same runs on the extracted core:
+
+| Row | Limit | Worst (corner) |
+|---|---|---|
+| Tail above saturation, input common mode at vdd/2 - 50 mV | at least 70 mV | 78.1 mV (slow_cold) |
+| Pair, cascode and first-stage load above saturation, both input common-mode ends, zero signal and the peak of a 0.8 Vppd tone | at least 20 mV each | 26.4, 24.5 and 46.3 mV (skew_hot, skew_hot, fast_hot) |
+| Offset left after the whole circuit's own trim of 5.3 mV | +-2 mV | 0.48 mV (slow_hot), codes -5 and -6 |
+| 7.6 mV forced at the input | code -7 to -9, at most 2 mV left | codes -7 and -8, 0.44 mV (slow_cold) |
+| 16 mV forced at the input | code -15, limit set | code -15, limit set at every corner |
+| DAC DNL over 10 mismatch samples, tt | at most 0.25 LSB | 0.093 LSB |
+| DAC common-mode current change over all codes | at most 0.1 uA | 0.00006 uA (fast_hot) |
+| Comparator decisions at +-0.25 mV, idle current | 0 wrong, at most 100 nA | 0 wrong, 27 nA (fast_hot) |
+| Own LU.b and wide-metal spacing script on the drawn core (layout/rules.py) | 0 violations | 0 in each of the five counts |
+
+The drawn core passes signoff's DRC and LVS with no violation (density and antenna rules are not
+run by signoff on this cell), and has an area of 27,752 um2 and 2,104 fF of wiring capacitance.
+The model rows and the logic's flow rows are not built yet and stand in
+[signoff/pending](signoff/pending), together with the model, the flow and the circuit fault
+that must move a figure of the model.
 
 ## Tester procedure
 
@@ -112,12 +135,15 @@ everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds the logic, installs the Python packages in build/venv, runs the unit tests and `signoff run signoff/tsuga.toml` whole. This is what CI runs. |
+| `make test` | Builds the logic and the layout, installs the Python packages in build/venv, runs the unit tests and `signoff run` whole on each configuration in signoff/ (tsuga and opamp). This is what CI runs. |
+| `make layout` | Draws the op-amp core into build/layout/opamp.gds with KLayout. `make layout-png` redraws doc/opamp_layout.png from it. |
+| `make crossings` | Each block's shortest bench at the crossings between the locked corners, outside CI (results in doc/crossings.rst). |
 | `make sim-whole` | The main job: at tt, the whole circuit with 5.3 mV of offset at its input trims itself and amplifies a 100 kHz tone, and prints the code, the residual offset and the gain. |
-| `make opamp-hd3` | The op-amp's own HD3, open loop at 1 MHz and 0.8 Vppd, at the four corners (results in the design notes). |
+| `make opamp-hd3` | The op-amp's own HD3 and HD2, open loop at 1 MHz and 0.8 Vppd on a settled record, at the five corners (results in the design notes). |
 | `make trim-limit` | The trim with 16 mV forced at the input, at tt, which must end at code -15 with limit set. |
 | `make specific-current` | The kit's specific current for lv NMOS and PMOS, used for the inversion coefficients. |
 | `make rppd-noise` | Shows that the kit's rppd resistor carries its thermal noise in .noise. |
 | `make sar-bench`, `make sar-reset` | The cocotb bench of the SAR and its reset test in Icarus. |
 
-Python packages come from requirements.txt (cocotb 2.1.0, numpy, pytest).
+Python packages come from requirements.txt (cocotb 2.1.0, klayout 0.30.12, numpy, pytest).
+The layout also needs the KLayout program, and signoff's layout checks use Magic and netgen.
