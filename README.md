@@ -69,27 +69,27 @@ in ngspice 45 with the kit's models at the five locked corners: tt (1.2 V, 27 C)
 (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_hot (ff, 1.32 V,
 85 C, bcs) and skew_hot (fs, 1.08 V, 85 C, bcs). The extracted figures were made by `make test`,
 which runs `signoff run` on signoff/tsuga.toml and signoff/opamp.toml. The schematic figures
-were made by `signoff sim signoff/tsuga.toml` on the same benches with `--schematic`. Each
-column gives the worst corner of the row, and the last one the range over the corners on the
-extracted core. The offset rows draw 10 mismatch samples at each of their corners, and the
-extraction draws mismatch finger by finger, so the two columns see different samples there.
+were made by `signoff sim signoff/tsuga.toml` on the same benches with `--schematic`. For each
+netlist the table gives the worst corner of the row and the range over the corners. The offset
+rows draw 10 mismatch samples at each of their corners, and the extraction draws mismatch
+finger by finger, so the two netlists see different samples there.
 
-| Row | Limit | Schematic, worst | Extracted, worst | Extracted, range |
-|---|---|---|---|---|
-| Passband gain at 100 kHz | 11.5 to 12.5 dB | 11.99 dB (fast_hot) | 11.99 dB (fast_hot) | 11.99 to 12.01 dB |
-| -3 dB bandwidth | 1.8 to 3.6 MHz | 2.00 MHz (slow_hot) | 2.00 MHz (slow_hot) | 2.00 to 3.03 MHz |
-| Differential phase margin | at least 55 deg | 78.7 deg (fast_hot) | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
-| Same row in signoff/opamp.toml | at least 55 deg | | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
-| CMFB phase margin | at least 45 deg | 60.5 deg (skew_hot) | 58.8 deg (skew_hot) | 58.8 to 66.2 deg |
-| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc (stretch -66) | -86.4 dBc (skew_hot) | -86.1 dBc (skew_hot) | -90.9 to -86.1 dBc |
-| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 38.9 uVrms (slow_hot) | 38.9 uVrms (slow_hot) | 30.6 to 38.9 uVrms |
-| Offset after trim at 27 C, 10 samples at each of tt, slow_cold, fast_hot, skew_hot | at most 2 mV | 0.69 mV (fast_hot) | 0.65 mV (slow_cold) | 0.006 to 0.65 mV |
-| Offset before trim at 27 C (reported) | none | 1.14 mV (slow_cold) | 1.35 mV (slow_cold) | 0.06 to 1.35 mV |
-| Offset at -40 and 85 C, code held from 27 C (stretch) | at most 3 mV | 0.70 mV (85 C) | 0.81 mV (85 C) | 0.005 to 0.81 mV |
-| Supply current, tt | at most 1.6 mA | 1.107 mA | 1.107 mA | |
-| Output common mode settled after a 1 us supply ramp | at most 10 us | 1.31 us (slow_hot) | 1.30 us (slow_hot) | 1.08 to 1.30 us |
-| Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
-| SAR bench failures, outputs unknown after reset | 0, 0 | | 0, 0 (Icarus, no corner) | |
+| Row | Limit | Schematic, worst | Schematic, range | Extracted, worst | Extracted, range |
+|---|---|---|---|---|---|
+| Passband gain at 100 kHz | 11.5 to 12.5 dB | 11.99 dB (fast_hot) | 11.99 to 12.01 dB | 11.99 dB (fast_hot) | 11.99 to 12.01 dB |
+| -3 dB bandwidth | 1.8 to 3.6 MHz | 2.00 MHz (slow_hot) | 2.00 to 3.02 MHz | 2.00 MHz (slow_hot) | 2.00 to 3.03 MHz |
+| Differential phase margin | at least 55 deg | 78.7 deg (fast_hot) | 78.7 to 88.9 deg | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
+| Same row in signoff/opamp.toml | at least 55 deg | | | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
+| CMFB phase margin | at least 45 deg | 60.5 deg (skew_hot) | 60.5 to 67.7 deg | 58.8 deg (skew_hot) | 58.8 to 66.2 deg |
+| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc (stretch -66) | -86.4 dBc (skew_hot) | -91.2 to -86.4 dBc | -86.1 dBc (skew_hot) | -90.9 to -86.1 dBc |
+| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 38.9 uVrms (slow_hot) | 30.6 to 38.9 uVrms | 38.9 uVrms (slow_hot) | 30.6 to 38.9 uVrms |
+| Offset after trim at 27 C, 10 samples at each of tt, slow_cold, fast_hot, skew_hot | at most 2 mV | 0.69 mV (fast_hot) | 0.002 to 0.69 mV | 0.65 mV (slow_cold) | 0.006 to 0.65 mV |
+| Offset before trim at 27 C (reported) | none | 1.14 mV (slow_cold) | 0.01 to 1.14 mV | 1.35 mV (slow_cold) | 0.06 to 1.35 mV |
+| Offset at -40 and 85 C, code held from 27 C (stretch) | at most 3 mV | 0.70 mV (85 C) | 0.002 to 0.70 mV | 0.81 mV (85 C) | 0.005 to 0.81 mV |
+| Supply current, tt | at most 1.6 mA | 1.107 mA | | 1.107 mA | |
+| Output common mode settled after a 1 us supply ramp | at most 10 us | 1.31 us (slow_hot) | 1.09 to 1.31 us | 1.30 us (slow_hot) | 1.08 to 1.30 us |
+| Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
+| SAR bench failures, outputs unknown after reset | 0, 0 | | | 0, 0 (Icarus, no corner) | |
 
 The project's own rows, from the same runs on the extracted core:
 
