@@ -58,6 +58,11 @@ def write_spiceinit(work):
         "set ng_nomodcheck\nset num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
 
 
+def next_stage():
+    """Bench supply, bias current and next-stage load, as the plain decks include them."""
+    return (ROOT / "benches" / "next_stage.inc").read_text()
+
+
 def top_level():
     """tsuga.sp without the cells that signoff supplies, with the logic inlined."""
     lines = []

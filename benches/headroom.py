@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cosim import environment, fail, figures, need, write_spiceinit
+from cosim import environment, fail, figures, need, next_stage, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 SUBCKT = "opamp"
@@ -178,17 +178,7 @@ def control(roles):
     return "\n".join(lines)
 
 
-BENCH = """
-vdd vdd 0 {vdd}
-vhalf half 0 {vdd/2}
-ibias vdd ibias 10u
-
-* next stage, 10k and 1 pF per side to its own common mode
-xrl1 outp half 0 rppd w=1u l=38.65u b=0
-xrl2 outn half 0 rppd w=1u l=38.65u b=0
-xcl1 outp half cap_cmim w=25.7u l=25.7u
-xcl2 outn half cap_cmim w=25.7u l=25.7u
-
+INPUTS = """
 * inputs through 100 ohm from the mixer's common mode
 vicm icm half dc 0
 vinp srcp icm dc 0 ac 0.5 sin(0 0 1meg)
@@ -214,7 +204,7 @@ def main():
 
     write_spiceinit(work)
     deck = work / "headroom.sp"
-    deck.write_text(f"* tsuga headroom\n{header}\n.include {netlist}\n{amplifier()}\n{BENCH}\n"
+    deck.write_text(f"* tsuga headroom\n{header}\n.include {netlist}\n{amplifier()}\n{next_stage()}{INPUTS}\n"
                     f"{control(roles)}\n.end\n")
     log = work / "headroom.log"
     with open(log, "w") as output:

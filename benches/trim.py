@@ -3,19 +3,11 @@ temperature. Run by signoff as a command bench, once for each corner and sample.
 import argparse
 import sys
 
-from cosim import Setup, fail, need, run
+from cosim import Setup, fail, need, next_stage, run
 
 GAIN = 4.0
 
-SURROUNDINGS = """
-vdd vdd 0 {{vdd}}
-vhalf half 0 {{vdd/2}}
-ibias vdd ibias 10u
-xrl1 outp half 0 rppd w=1u l=38.65u b=0
-xrl2 outn half 0 rppd w=1u l=38.65u b=0
-xcl1 outp half cap_cmim w=25.7u l=25.7u
-xcl2 outn half cap_cmim w=25.7u l=25.7u
-
+INPUTS = """
 * inputs held at the common mode, with an optional offset forced at the input
 vforce srcp half dc {force}
 rsp srcp inp 100
@@ -74,7 +66,7 @@ def main():
     force = parser.parse_args().force_mv / 1000
     setup = Setup()
 
-    surroundings = SURROUNDINGS.format(force=force)
+    surroundings = next_stage() + INPUTS.format(force=force)
     trimmed = run(setup, "trim", surroundings + TRIM, temperature=27)
     pins = ("code0", "code1", "code2", "code3", "code4", "done", "limit")
     need(trimmed, ("out_before", "out_after", "vocm_before", "vocm_after", "supply") + pins, "trim")
