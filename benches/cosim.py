@@ -112,6 +112,20 @@ def run_guarded(work, deck, log):
     fail(f"{deck} hung in the d_cosim bridge {ATTEMPTS} times")
 
 
+def run_deck(work, deck):
+    """Runs a deck without the logic in ngspice and returns its output; any error fails."""
+    log = Path(work) / f"{Path(deck).stem}.log"
+    with open(log, "w") as output:
+        code = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=work, stdout=output,
+                              stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if code != 0:
+        fail(f"ngspice stopped with {code}, see {log}")
+    if re.search(r"(?m)^\s*error", text, re.IGNORECASE):
+        fail(f"ngspice reported an error, see {log}")
+    return text
+
+
 def run(setup, name, body, temperature=None):
     """Runs one deck and returns the figures it echoed as name = number."""
     temperature = setup.temperature if temperature is None else temperature

@@ -1,10 +1,9 @@
 """Headroom of the op-amp's first stage, on whatever netlist of the core signoff hands us."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from cosim import environment, fail, figures, need, next_stage, write_spiceinit
+from cosim import environment, fail, figures, need, next_stage, run_deck, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 SUBCKT = "opamp"
@@ -58,6 +57,11 @@ def logical_lines(text):
 
 def subckt_devices(text, name=SUBCKT):
     """(instance, model, nets) of every MOS in the named subcircuit, nested definitions aside."""
+    return [device[:3] for device in subckt_mos(text, name)]
+
+
+def subckt_mos(text, name=SUBCKT):
+    """(instance, model, nets, parameters) of every MOS in the named subcircuit."""
     body, depth, found = [], 0, False
     for line in logical_lines(text):
         words = line.split()
@@ -89,7 +93,8 @@ def subckt_devices(text, name=SUBCKT):
             continue
         if len(positional) != 5:
             raise NetlistError(f"unreadable device in {name}: {line}")
-        devices.append((words[0], positional[-1], tuple(positional[:4])))
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        devices.append((words[0], positional[-1], tuple(positional[:4]), parameters))
     return devices
 
 
@@ -206,17 +211,7 @@ def main():
     deck = work / "headroom.sp"
     deck.write_text(f"* tsuga headroom\n{header}\n.include {netlist}\n{amplifier()}\n{next_stage()}{INPUTS}\n"
                     f"{control(roles)}\n.end\n")
-    log = work / "headroom.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=output,
-                              stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if code != 0:
-        fail(f"ngspice stopped with {code}, see {log}")
-    if re.search(r"(?m)^\s*error", text, re.IGNORECASE):
-        fail(f"ngspice reported an error, see {log}")
-
-    values = figures(text, "headroom")
+    values = figures(run_deck(work, deck), "headroom")
 
     # zero signal and over the tone, both sides, both common modes
     cases = [f"{side}_{label}_{when}" for side in ("p", "n") for label in COMMON_MODES

@@ -1,0 +1,204 @@
+"""Behavioural model of tsuga: closed-loop response, offset and trim, cubic distortion, noise."""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+# Closed loop
+
+@dataclass
+class Opamp:
+    """Loaded differential gain A(s) = a0 / ((1 + s/p1) (1 + s/p2)), poles in Hz."""
+    a0: float
+    p1_hz: float
+    p2_hz: float
+
+    def gain(self, frequency):
+        s = 1j * np.asarray(frequency, dtype=float)
+        return self.a0 / ((1 + s / self.p1_hz) * (1 + s / self.p2_hz))
+
+    @property
+    def gbw_hz(self):
+        return self.a0 * self.p1_hz
+
+
+@dataclass
+class Network:
+    """One half of the feedback network: Rin, Rf in parallel with Cf, and the load on the summing node."""
+    rin: float
+    rf: float
+    cf: float
+    c_node: float
+
+    def response(self, frequency, opamp):
+        """vout/vin of the inverting stage: -Yin / (Yf + (Yin + Yf + Ynode) / A)."""
+        omega = 2j * math.pi * np.asarray(frequency, dtype=float)
+        y_in = 1 / self.rin
+        y_f = 1 / self.rf + omega * self.cf
+        y_node = omega * self.c_node
+        return -y_in / (y_f + (y_in + y_f + y_node) / opamp.gain(frequency))
+
+    @property
+    def rc_pole_hz(self):
+        return 1 / (2 * math.pi * self.rf * self.cf)
+
+    @property
+    def noise_gain(self):
+        """Op-amp input offset to amplifier input, (Rin + Rf) / Rf."""
+        return (self.rin + self.rf) / self.rf
+
+
+def gain_db(network, opamp, frequency):
+    return 20 * math.log10(abs(complex(network.response(frequency, opamp))))
+
+
+def gain_error_db(model_db, transistor_db):
+    return abs(model_db - transistor_db)
+
+
+def bandwidth_hz(network, opamp, reference_hz=100e3):
+    """Frequency where the gain has fallen 3 dB below its value at reference_hz."""
+    target = gain_db(network, opamp, reference_hz) - 3
+    low, high = reference_hz, 1e3 * network.rc_pole_hz
+    if gain_db(network, opamp, high) > target:
+        raise ValueError("the response does not fall by 3 dB")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if gain_db(network, opamp, middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# Cubic distortion
+
+def hd3_dbc(coefficient, vout_vppd):
+    """HD3 of y = a1 x + a3 x^3 at the output amplitude A: (a3 / 4 a1^3) A^2, in dBc.
+    coefficient is a3 / (4 a1^3) in 1/V^2, and a differential swing of 0.8 Vppd is A = 0.4 V."""
+    amplitude = vout_vppd / 2
+    return 20 * math.log10(coefficient * amplitude ** 2)
+
+
+# Noise
+
+def noise_density(frequency, white, flicker):
+    """Input-referred density in V/rtHz: white^2 + flicker / f, flicker in V^2."""
+    frequency = np.asarray(frequency, dtype=float)
+    return np.sqrt(white ** 2 + flicker / frequency)
+
+
+def integrated_noise(density, frequency, low, high, points=2000):
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    power = np.interp(np.log(grid), np.log(frequency), np.asarray(density) ** 2)
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+def output_noise(white, flicker, network, opamp, low, high, points=2000):
+    """Output noise over [low, high]: the input density shaped by the closed-loop response."""
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    shaped = noise_density(grid, white, flicker) ** 2 * np.abs(network.response(grid, opamp)) ** 2
+    return math.sqrt(np.trapezoid(shaped, grid))
+
+
+def dynamic_range_db(full_scale_vppd, white, flicker, network, opamp, low, high):
+    """Full-scale sine at the output over the output noise in the band."""
+    signal = full_scale_vppd / (2 * math.sqrt(2))
+    return 20 * math.log10(signal / output_noise(white, flicker, network, opamp, low, high))
+
+
+# Offset, by Pelgrom's law on each device's area
+
+@dataclass
+class Mismatch:
+    """The kit's one-device sigmas: threshold in V um, current factor in um (relative)."""
+    a_vt: float
+    a_beta: float
+
+    def vt_sigma(self, area_um2):
+        return self.a_vt / math.sqrt(area_um2)
+
+    def beta_sigma(self, area_um2):
+        return self.a_beta / math.sqrt(area_um2)
+
+
+@dataclass
+class Side:
+    """One side of a matched pair of devices: area, gm and drain current at the operating point."""
+    area_um2: float
+    gm: float
+    current: float
+
+
+def draw_pair_error(rng, count, mismatch, side):
+    """Gate-referred error of one device pair, dVT + dbeta Id/gm, each device drawn on its own."""
+    vt = rng.normal(0, mismatch.vt_sigma(side.area_um2), (2, count))
+    beta = rng.normal(0, mismatch.beta_sigma(side.area_um2), (2, count))
+    return (vt[0] - vt[1]) + (beta[0] - beta[1]) * side.current / side.gm
+
+
+def draw_opamp_offset(rng, count, nmos, pmos, pair, load):
+    """Op-amp input offset: the pair's own error plus the loads' error through gm_load / gm_pair."""
+    return (draw_pair_error(rng, count, nmos, pair)
+            + draw_pair_error(rng, count, pmos, load) * load.gm / pair.gm)
+
+
+# Trim DAC and the search
+
+CELL_ELEMENTS = (1, 2, 4, 8, 16)  # elements per half: the half cell, then 1, 2, 4, 8 units
+
+
+def draw_dac(rng, count, element_sigma):
+    """Relative current of every element, shape (count, cell, half, element)."""
+    elements = np.ones((count, len(CELL_ELEMENTS), 2, CELL_ELEMENTS[-1]))
+    elements += rng.normal(0, element_sigma, elements.shape)
+    for cell, used in enumerate(CELL_ELEMENTS):
+        elements[:, cell, :, used:] = 0
+    return elements
+
+
+def dac_units(halves, sign, enables):
+    """Trim current in units (one unit is four elements) toward correcting a positive offset.
+    An enabled cell sends both halves to the side that its sign selects, and a disabled cell
+    sends half a to one side and half b to the other."""
+    a, b = halves[..., 0] / 4, halves[..., 1] / 4
+    direction = np.where(sign, 1.0, -1.0)[:, None]
+    return np.sum(np.where(enables, direction * (a + b), b - a), axis=1)
+
+
+def enables_of(magnitude, half):
+    bits = [(magnitude >> index) & 1 for index in range(4)]
+    return np.stack([half] + bits, axis=1).astype(bool)
+
+
+def trim(offset, halves, step, comparator_offset, decision_noise, rng):
+    """The SAR's search on a vector of input offsets, each decision read by a noisy comparator.
+    Returns the code's sign and magnitude, the limit flag and the residual input offset."""
+    count = len(offset)
+    halves_sum = halves.sum(axis=3)
+
+    def residual(sign, magnitude, half):
+        return offset - step * dac_units(halves_sum, sign, enables_of(magnitude, half))
+
+    def comparator(sign, magnitude, half):
+        seen = residual(sign, magnitude, half) + comparator_offset
+        return seen + rng.normal(0, decision_noise, count) > 0
+
+    zero = np.zeros(count, dtype=int)
+    sign = comparator(zero.astype(bool), zero, zero)
+    magnitude = np.full(count, 8)
+    for trial in (8, 4, 2, 1):
+        holds = comparator(sign, magnitude, zero) == sign
+        magnitude = np.where(holds, magnitude, magnitude & ~trial) | (trial >> 1)
+    half = np.ones(count, dtype=int)
+    holds = comparator(sign, magnitude, half) == sign
+    limit = holds & (magnitude == 15)
+    magnitude = np.where(holds & ~limit, magnitude + 1, magnitude)
+    return sign, magnitude, limit, residual(sign, magnitude, zero)
+
+
+def yield_pct(residual, limit):
+    return 100 * np.count_nonzero(np.abs(residual) <= limit) / len(residual)
