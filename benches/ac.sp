@@ -24,5 +24,11 @@ let edge = gain_100k_db - 3
 meas ac f3db when gain=$&edge fall=1
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
+
+* gain and phase for the datasheet's plot
+let phase_deg = 180/pi*cph((v(outp)-v(outn))/(v(inp)-v(inn)))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_gain.txt gain phase_deg
 .endc
 .end

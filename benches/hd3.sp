@@ -7,16 +7,21 @@ vinn srcn half dc 0 ac -0.5 sin(0 -0.05 1meg)
 rsp srcp inp 100
 rsn srcn inn 100
 
+* Output swing of the tone. The hd3 row reads it at 0.8 Vppd, and the datasheet's sweep
+* moves it with --at out_vppd=...
+.param out_vppd = 0.8
+.csparam out_vppd = {out_vppd}
+
 xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
 
 .control
 set num_threads=1
 option method=gear reltol=1e-5
 
-* input amplitude for 0.8 Vppd out, from the gain at 1 MHz
+* input amplitude for out_vppd, from the gain at 1 MHz
 ac lin 1 1meg 1meg
 let gain_1m = mag(v(outp)-v(outn))
-let peak = 0.2/gain_1m
+let peak = out_vppd/4/gain_1m
 let input_vppd = 4*peak
 echo "input_vppd = $&input_vppd"
 alter @vinp[sin] = [ 0 $&peak 1meg ]

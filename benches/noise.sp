@@ -21,5 +21,13 @@ noise v(outp,outn) vinp dec 20 1k 1g
 setplot noise4
 let out_wideband_uvrms = onoise_total*1e6
 echo "out_wideband_uvrms = $&out_wideband_uvrms"
+
+* input-referred density for the datasheet's plot, over the band and over the wide sweep
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_input.txt inoise_spectrum
+setplot noise3
+wrdata noise_input_wide.txt inoise_spectrum
 .endc
 .end

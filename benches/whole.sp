@@ -21,6 +21,7 @@ xdut inp inn outp outn ibias clk trim_en rst_n code_load 0 0 0 0 0 code0 code1 c
 set num_threads=1
 option method=gear reltol=1e-4
 tran 5n 40u 0 5n
+set tranplot = $curplot
 
 * code and flags at the end of the trim
 meas tran c0 find v(code0) at=9.5u
@@ -56,5 +57,21 @@ if done_flag gt 0.5
 else
   echo "error: done never rose"
 end
+
+* Trim search on a 20 ns grid up to 10 us, for the datasheet's plot. The bits are read after
+* interpolation, so that a grid point on an edge still gives a whole code.
+setplot new
+let time = vector(501)*20n
+setscale time
+let half = {$tranplot}.half_vdd
+let vod = interpolate({$tranplot}.vod)
+let clk = interpolate({$tranplot}.clk) gt half
+let trim_en = interpolate({$tranplot}.trim_en) gt half
+let done = interpolate({$tranplot}.done) gt half
+let magnitude = (interpolate({$tranplot}.code0) gt half) + 2*(interpolate({$tranplot}.code1) gt half) + 4*(interpolate({$tranplot}.code2) gt half) + 8*(interpolate({$tranplot}.code3) gt half)
+let code = magnitude*(1 - 2*(interpolate({$tranplot}.code4) lt half))
+set wr_singlescale
+set wr_vecnames
+wrdata whole_trim.txt vod code done clk trim_en
 .endc
 .end
