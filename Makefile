@@ -8,13 +8,15 @@ CONFIG := signoff/tsuga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/sim
 
-.PHONY: all venv test unit signoff sim-whole trim-limit opamp-hd3 specific-current rppd-noise clean
+.PHONY: all venv test unit signoff sim-whole model trim-limit opamp-hd3 specific-current rppd-noise clean
 
 all: rtl
 
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/plots.mk
 
 venv: $(VENV)/.installed
 
@@ -38,6 +40,10 @@ signoff: all venv
 # Main job: the macro trims itself and amplifies a 100 kHz tone, typical corner
 sim-whole: all venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# The model at tt: its parameters from its own runs, its figures and the gain against the transistors
+model: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Kit-level measurements outside sign-off, plain ngspice at the typical corner
 $(SIM)/.spiceinit: mk/spiceinit

@@ -68,7 +68,7 @@ Decision noise of the trim
 
 Devices are silent in a transient run, so the trim benches see no noise. The noise bench also
 prints the amplifier's differential output noise over 1 kHz to 1 GHz, which is what the
-comparator sees at each decision: 214 uVrms at tt and 243 uVrms at worst (slow_cold) with the
+comparator sees at each decision: 214 uVrms at tt and 243 uVrms at worst (fast_hot) with the
 extracted core, or 54 and 61 uVrms referred to the input. Three sigma of the worst is 0.18 mV
 at the input, inside the budget's 0.27 mV line together with the
 comparator's own noise divided by four.
@@ -163,6 +163,99 @@ outputs and 261 fF on the tail, so the estimates were several times low. The two
 differ by a few femtofarads, because the CMFB wiring runs on the left only. The extracted core
 keeps every binding row, and the README's results table gives both netlists side by side.
 
+Behavioural model
+-----------------
+
+model/tsuga_model.py holds the model, and benches/model.py is the command bench that feeds it.
+At each corner the bench runs the blocks through signoff's header and netlist (the drawn core
+as extracted) and takes every parameter from those runs. Nothing passes in from another bench.
+
+============================== ====================================================================
+Run                            Parameters taken
+============================== ====================================================================
+.op                            gm and Id of every finger of the input pair and the first-stage
+                               loads, and of one DAC unit element
+.op at codes +8 and -8         trim step at the input, from the 8-unit cell in both directions
+.ac, 1 kHz to 1 GHz            loaded op-amp gain A = vod / (vgp - vgn) inside the closed loop,
+                               one rppd unit at vdd/2 +- 10 mV, the cmim of Cf, the summing-node
+                               wire load
+.noise                         input-referred density (1 kHz to 10 MHz) and the output noise
+                               from 1 kHz to 1 GHz that the comparator sees
+two transients at 1 MHz        HD3 at 0.4 and 0.6 Vppd out
+============================== ====================================================================
+
+The closed loop is one half of the inverting stage, vout / vin = -Yin / (Yf + (Yin + Yf +
+Ynode) / A), with Yin = 1/Rin, Yf = 1/Rf + sCf and Rf equal to four Rin units. A(s) is a
+two-pole fit: the gain at 1 kHz, the first pole where the gain is 3 dB down and the second
+from the phase at unity gain. At tt the fit gives 64.5 dB, 114 MHz of gain-bandwidth and a
+second pole at 174 MHz. The offset is Pelgrom's law on each device's area with the kit's
+coefficients (one-device sigmas of 3.9 mV um and 0.5% um for the lv NMOS, 2.2 mV um and
+0.33% um for the lv PMOS), so that a pair gives dVT + (dbeta/beta) Id/gm and the loads add
+their error times gm_load / gm_pair. The op-amp's offset reaches the input times
+(Rin + Rf) / Rf. We leave out the cascodes, whose error is divided by their own gain, the
+second stage, divided by the first stage's gain, the CMFB, which acts on both sides alike, and
+the resistors, which make no offset while the input and output common modes are equal.
+
+The trim draws every DAC element (sigma from its area at the element's own gm/Id) and runs the
+SAR's search exactly as rtl/sar.sv does it, with the sign, four bits and the rounding step
+against the half cell. Each decision sees the comparator's offset divided by the closed-loop
+gain and a fresh draw of decision noise. The comparator's offset comes from its input pair
+and from its latch NMOS divided by 8, the integration gain ahead of the latch that the
+comparator's own runs gave (7 to 9). The decision noise is the wideband output noise of the
+.noise run together with the comparator's own 0.18 mVrms, both divided by the gain. The
+comparator's figure is the estimate described above, because ngspice cannot analyse the noise
+of a clocked circuit. 10,000 draws with seed 1 give trim_yield_pct, the share whose trimmed
+offset is at most 2 mV.
+
+The cubic is y = a1 x + a3 x^3, for which HD3 = (a3 / 4 a1^3) A^2 at the output amplitude A.
+The bench fits a3 / 4 a1^3 to the two transients and also prints the slope of HD3 against
+amplitude, which is 2.04 to 2.07 dB per dB at the five corners, so the cubic holds. The noise
+is white plus flicker, fitted in power to the input-referred density. Dynamic range is a
+0.8 Vppd sine (283 mVrms) at the output over the output noise from 0.1 to 2.5 MHz, the input
+density shaped by the closed-loop response.
+
+The separate 1 MHz transient of the transistors, with 0.2 Vppd at the input, gives the gain
+that the model is held to (row model_agreement, at most 0.3 dB). ``signoff sim
+signoff/tsuga.toml model`` on the extracted core gave:
+
+========== ========= ========= ======= ====== ====== ========= ======= ======= =======
+Corner     gain_err  model     dr_db   yield  step   untrimmed trimmed model   model
+           (dB)      gain 1M   (dB)    (%)    (mV)   sigma     max     HD3     pole
+                     (dB)                            (mV)      (mV)    (dBc)   (MHz)
+========== ========= ========= ======= ====== ====== ========= ======= ======= =======
+tt         0.022     11.34     67.5    100    0.953  0.570     1.10    -91.2   2.44
+slow_cold  0.025     11.09     68.6    100    0.862  0.572     1.03    -91.3   2.04
+slow_hot   0.030     11.01     66.6    100    1.149  0.594     1.03    -87.8   1.97
+fast_hot   0.018     11.52     66.8    100    1.030  0.570     1.17    -89.4   2.96
+skew_hot   0.021     11.52     66.7    100    1.074  0.583     1.19    -86.5   2.90
+========== ========= ========= ======= ====== ====== ========= ======= ======= =======
+
+The model and the benches agree where they overlap. The hd3 bench reads -90.9, -90.8, -87.3,
+-89.1 and -86.1 dBc at 0.8 Vppd in the same corner order, within 0.5 dB of the cubic fitted at
+lower swings. The ac bench's bandwidth is 2.48, 2.08, 2.00, 3.03 and 2.97 MHz, 1 to 2% above
+the model's, which leaves out the op-amp's input capacitance. The model's noise over 0.1 to
+2.5 MHz is 34.0 uVrms at tt against the noise bench's 33.3. The trim bench's ten samples at tt
+have an rms untrimmed offset of 0.70 mV against the model's 0.57 mV sigma, which ten samples
+cannot tell apart. The model trims at the corner's own temperature, while the trim rows trim at
+27 C.
+
+Trim logic through OpenROAD
+---------------------------
+
+flow/run.sh takes rtl/sar.sv through the stock OpenROAD flow on ihp-sg13g2, with the slow and
+fast Liberty as its two corners, and then times the routed block at each corner on its own with
+flow/timing.tcl. The clock is 1 MHz. Every register moves on the falling edge, and the kit has
+no falling-edge flip-flop, so synthesis gives each a rising-edge flip-flop behind its own clock
+inverter, still timed on the falling edge. comp arrives within 50 ns of the rising edge, the
+tester's inputs within 100 ns, and the DAC steering must leave 450 ns of the low half for
+settling. The SDC derates cells and nets by 5% both ways.
+
+The flow bench (``signoff sim signoff/tsuga.toml flow``, 91 s on 3 cores) gave 198 standard
+cells without fill in a core of 67.2 by 64.3 um (4,318 um2, die 107.5 by 109.6 um), a worst
+slack of 0.381 ns at the slow corner and 0.130 ns at the fast one, both hold (setup has 49 ns
+to spare), and no violation after detailed routing (42 after the first pass). The kit's DRC
+was not run on the block's GDS, which is not part of the macro yet.
+
 Planted faults
 --------------
 
@@ -181,9 +274,14 @@ feedback_cap_crossed.patch       phase_margin           Each Cf returns to the o
 opamp_input_trunk_mirrored.patch lvs (opamp)            The inp trunk of the layout is drawn at
                                                         the inn trunk's place, shorting the pair's
                                                         gates.
+dac_reference_halved.patch       model_trim_step        The DAC reference mirror has two unit
+                                                        elements instead of four, so every cell
+                                                        carries twice its current. The model's
+                                                        step goes from 1.03 to 2.03 mV at
+                                                        fast_hot and its largest trimmed offset
+                                                        from 1.17 to 1.61 mV, while the yield
+                                                        stays at 100%.
 ================================ ====================== ===========================================
-
-The circuit fault that must move a figure of the model comes with the model.
 
 Failures met and their fixes
 ----------------------------

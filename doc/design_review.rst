@@ -80,8 +80,10 @@ Review of the plan
      - Decision noise was missing from the offset budget.
      - medium
      - A budget line for decision noise, and a comparator offset sigma of at most 1.1 mV.
-     - The noise bench prints the wideband output noise at every corner (218 uVrms at tt, see
-       the design notes). The model's trim yield that uses it is not built yet.
+     - The noise bench prints the wideband output noise at every corner (214 uVrms at tt, see
+       the design notes). The model bench runs its own wideband .noise at each corner and draws
+       a fresh decision noise at every comparison of its trim search, which feeds
+       trim_yield_pct (row model_trim_yield, printed).
    * - 10
      - At slow_cold with the input common mode 50 mV low the plan's 0.10 V tail margin is
        missed, though the tail stays saturated.

@@ -7,7 +7,8 @@ rolled off. It swings 0.8 Vppd into the next stage and runs from 1.08 to 1.32 V 
 A signed 5-bit current DAC on the op-amp's first stage cancels the input offset. In trim mode a
 StrongARM comparator reads the outputs while the tester holds the inputs at the common mode, and
 a successive-approximation controller finds the code, rounding with a half-step cell so that the
-residual is half a step.
+residual is half a step. The integrator's view (pins, operating conditions, characteristics over
+the corners, tester procedure and plots) is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
               Rin 10k        Rf 4 x 10k || Cf 1.5p
@@ -105,11 +106,25 @@ The project's own rows, from the same runs on the extracted core:
 | Comparator decisions at +-0.25 mV, idle current | 0 wrong, at most 100 nA | 0 wrong, 27 nA (fast_hot) |
 | Own LU.b and wide-metal spacing script on the drawn core (layout/rules.py) | 0 violations | 0 in each of the five counts |
 
+The model bench (benches/model.py with model/tsuga_model.py) takes its parameters from its own
+runs of the extracted core at each corner and is compared with a separate 1 MHz transient of the
+transistors. The flow bench takes rtl/sar.sv through the stock OpenROAD flow. Their rows, from
+`signoff sim signoff/tsuga.toml model` and `signoff sim signoff/tsuga.toml flow`:
+
+| Row | Limit | Result |
+|---|---|---|
+| Model against transistors, gain at 1 MHz | at most 0.3 dB | 0.018 to 0.030 dB (worst slow_hot) |
+| Dynamic range, 0.8 Vppd over the noise from 0.1 to 2.5 MHz (model, reported) | none | 66.6 to 68.6 dB |
+| Trim yield, trimmed offset at most 2 mV, 10,000 draws (model, reported) | none | 100% at every corner |
+| Model HD3 at 0.8 Vppd, project row | at most -60 dBc | -86.5 dBc (skew_hot) |
+| Model -3 dB bandwidth, project row | 1.8 to 3.6 MHz | 1.97 to 2.96 MHz |
+| Model trim step at the input, project row | 0.7 to 1.4 mV | 0.86 to 1.15 mV |
+| SAR worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.381 and 0.130 ns (hold) |
+| SAR routing violations after detailed routing | 0 | 0 (198 cells, 4,318 um2 core) |
+
 The drawn core passes signoff's DRC and LVS with no violation (density and antenna rules are not
 run by signoff on this cell), and has an area of 27,752 um2 and 2,104 fF of wiring capacitance.
-The model rows and the logic's flow rows are not built yet and stand in
-[signoff/pending](signoff/pending), together with the model, the flow and the circuit fault
-that must move a figure of the model.
+[signoff/pending](signoff/pending) lists what is still open, and is empty.
 
 ## Tester procedure
 
@@ -129,9 +144,10 @@ Trim at 27 C:
 ## Running
 
 tsuga needs the `signoff` command on the machine, which is the project's sign-off tool, together
-with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13, and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending.
+with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13, the IHP SG13G2 kit under
+`$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -144,6 +160,9 @@ everything that failed is listed in signoff/pending.
 | `make specific-current` | The kit's specific current for lv NMOS and PMOS, used for the inversion coefficients. |
 | `make rppd-noise` | Shows that the kit's rppd resistor carries its thermal noise in .noise. |
 | `make sar-bench`, `make sar-reset` | The cocotb bench of the SAR and its reset test in Icarus. |
+| `make model` | The model at tt: dynamic range, trim yield, HD3, bandwidth and trim step, and its gain at 1 MHz against a transient of the transistors. |
+| `make flow` | rtl/sar.sv through the stock OpenROAD flow into build/flow, timed at the slow and fast corners. |
+| `make plots` | Redraws the datasheet's plots in doc/ from signoff runs at the corners. |
 
-Python packages come from requirements.txt (cocotb 2.1.0, klayout 0.30.12, numpy, pytest).
+Python packages come from requirements.txt (cocotb 2.1.0, klayout 0.30.12, matplotlib, numpy, pytest).
 The layout also needs the KLayout program, and signoff's layout checks use Magic and netgen.
