@@ -63,6 +63,33 @@ def next_stage():
     return (ROOT / "benches" / "next_stage.inc").read_text()
 
 
+def amplifier():
+    """tsuga_amp from the top level, without its includes: signoff supplies the cells."""
+    text = (ROOT / "spice" / "tsuga.sp").read_text()
+    match = re.search(r"(?ms)^\.subckt tsuga_amp .*?^\.ends tsuga_amp\s*$", text)
+    if not match:
+        fail("spice/tsuga.sp has no subcircuit tsuga_amp")
+    return match.group(0)
+
+
+class Amplifier:
+    """Plain decks on tsuga_amp with the logic held off, built on what signoff hands a command
+    bench for one corner and sample."""
+
+    def __init__(self):
+        self.header = Path(environment("SIGNOFF_HEADER")).read_text()
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.work = Path(environment("SIGNOFF_DIR"))
+        write_spiceinit(self.work)
+
+    def run(self, name, body):
+        """Runs one deck and returns the figures it echoed as name = number."""
+        deck = self.work / f"{name}.sp"
+        deck.write_text(f"* tsuga {name}\n{self.header}\n.include {self.netlist}\n{amplifier()}\n"
+                        f"{next_stage()}{body}\n.end\n")
+        return figures(run_deck(self.work, deck), name)
+
+
 def top_level():
     """tsuga.sp without the cells that signoff supplies, with the logic inlined."""
     lines = []

@@ -3,9 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from cosim import environment, fail, figures, need, next_stage, run_deck, write_spiceinit
+from cosim import Amplifier, fail, need
 
-ROOT = Path(__file__).resolve().parents[1]
 SUBCKT = "opamp"
 
 # One device per role, by drain, gate and source. The extraction writes some fingers with
@@ -127,15 +126,6 @@ def vdss(roles, role):
     return f"@n.xdut.xop.{roles[role]}.n{model}[vdss]"
 
 
-def amplifier():
-    """tsuga_amp from the top level, without its includes: signoff supplies the cells."""
-    text = (ROOT / "spice" / "tsuga.sp").read_text()
-    match = re.search(r"(?ms)^\.subckt tsuga_amp .*?^\.ends tsuga_amp\s*$", text)
-    if not match:
-        fail("spice/tsuga.sp has no subcircuit tsuga_amp")
-    return match.group(0)
-
-
 def control(roles):
     start, stop = PERIODS
     saves = " ".join(f"{vdss(roles, role)}" for role in MARGINS)
@@ -197,21 +187,15 @@ xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_
 
 
 def main():
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = environment("SIGNOFF_NETLIST")
-    work = Path(environment("SIGNOFF_DIR"))
+    bench = Amplifier()
 
     try:
-        roles = read_roles(netlist)
+        roles = read_roles(bench.netlist)
     except NetlistError as error:
-        fail(f"{netlist}: {error}")
+        fail(f"{bench.netlist}: {error}")
     print("devices: " + ", ".join(f"{role} {instance}" for role, instance in roles.items()), file=sys.stderr)
 
-    write_spiceinit(work)
-    deck = work / "headroom.sp"
-    deck.write_text(f"* tsuga headroom\n{header}\n.include {netlist}\n{amplifier()}\n{next_stage()}{INPUTS}\n"
-                    f"{control(roles)}\n.end\n")
-    values = figures(run_deck(work, deck), "headroom")
+    values = bench.run("headroom", f"{INPUTS}\n{control(roles)}")
 
     # zero signal and over the tone, both sides, both common modes
     cases = [f"{side}_{label}_{when}" for side in ("p", "n") for label in COMMON_MODES

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 import harmonics
-from cosim import ROOT, environment, fail, figures, need, next_stage, run_deck, write_spiceinit
-from headroom import NetlistError, amplifier, subckt_mos
+from cosim import ROOT, Amplifier, fail, need
+from headroom import NetlistError, subckt_mos
 
 sys.path.insert(0, str(ROOT / "model"))
 import tsuga_model as model  # noqa: E402
@@ -34,9 +34,7 @@ COMPARATOR_NOISE_V = 0.18e-3
 
 ROLES = {
     "pair_p": ("opamp", "sg13_lv_nmos", "c1p", "inp", "tail"),
-    "pair_n": ("opamp", "sg13_lv_nmos", "c1n", "inn", "tail"),
     "load_p": ("opamp", "sg13_lv_pmos", "x1p", "pgate", "vdd"),
-    "load_n": ("opamp", "sg13_lv_pmos", "x1n", "pgate", "vdd"),
     "comparator_pair": ("comparator", "sg13_lv_nmos", "drain_p", "inp", "tail"),
     "comparator_latch": ("comparator", "sg13_lv_nmos", "latch_p", "latch_n", "drain_p"),
 }
@@ -136,8 +134,6 @@ def operating_control(probes):
         "set supply = $&vdd_value",
         "let runit = 0.02/abs(i(vra))",
         'echo "runit = $&runit"',
-        "let vod_zero = v(outp)-v(outn)",
-        'echo "vod_zero = $&vod_zero"',
         "",
         "* two codes of the DAC's 8-unit cell, each sign",
         "alter van4 dc = $supply",
@@ -201,20 +197,6 @@ let peak = {swing}/4/mag(v(outp)-v(outn))
 let negpeak = -peak
 alter @vinp[sin] = [ 0 $&peak 1meg ]
 alter @vinn[sin] = [ 0 $&negpeak 1meg ]"""
-
-
-class Bench:
-    def __init__(self):
-        self.header = Path(environment("SIGNOFF_HEADER")).read_text()
-        self.netlist = environment("SIGNOFF_NETLIST")
-        self.work = Path(environment("SIGNOFF_DIR"))
-        write_spiceinit(self.work)
-
-    def run(self, name, body):
-        deck = self.work / f"{name}.sp"
-        deck.write_text(f"* tsuga {name}\n{self.header}\n.include {self.netlist}\n{amplifier()}\n"
-                        f"{next_stage()}{body}\n.end\n")
-        return figures(run_deck(self.work, deck), name)
 
 
 def read_columns(path, count):
@@ -288,7 +270,7 @@ def fit_cubic(swings_vppd, hd3_dbc):
 
 
 def main():
-    bench = Bench()
+    bench = Amplifier()
     text = Path(bench.netlist).read_text()
     try:
         devices = {role: fingers(text, *spec) for role, spec in ROLES.items()}
@@ -303,7 +285,7 @@ def main():
 
     # operating point, DAC codes, loaded op-amp and the network's unit elements
     probes = [("vdd_value", "v(vdd)")]
-    for role in ("pair_p", "pair_n", "load_p", "load_n"):
+    for role in ("pair_p", "load_p"):
         kind = ROLES[role][1]
         for parameter in ("gm", "ids"):
             terms = [f"abs(@n.{PATHS['opamp']}.{instance}.n{kind}[{parameter}])"
@@ -314,7 +296,7 @@ def main():
                        f"abs(@n.{PATHS['trim_dac']}.{DAC_ELEMENT}.nsg13_lv_nmos[{parameter}])"))
     small = bench.run("model_small", INPUTS.format(peak=0, negpeak=0) + DUT + ELEMENTS
                       + operating_control(probes))
-    need(small, [name for name, _ in probes] + ["runit", "vod_zero", "vod_plus", "vod_minus"],
+    need(small, [name for name, _ in probes] + ["runit", "vod_plus", "vod_minus"],
          "model_small")
 
     noise = bench.run("model_noise", DUT + NOISE)
@@ -368,9 +350,8 @@ def main():
     halves = model.draw_dac(rng, DRAWS, element_sigma)
     comparator = rng.normal(0, comparator_sigma, DRAWS) / closed_dc
     _, _, limit, residual = model.trim(offset, halves, step, comparator, decision_noise, rng)
-    untrimmed = offset - step * model.dac_units(halves.sum(axis=3), np.zeros(DRAWS, dtype=bool),
-                                                model.enables_of(np.zeros(DRAWS, dtype=int),
-                                                                 np.zeros(DRAWS, dtype=int)))
+    zero = np.zeros(DRAWS, dtype=int)
+    untrimmed = model.offset_at(offset, halves.sum(axis=3), step, zero.astype(bool), zero, zero)
     np.savetxt(bench.work / "trim_residuals_mv.txt", residual * 1e3, fmt="%.5f")
 
     model_gain = model.gain_db(network, opamp, TONE_HZ)

@@ -174,14 +174,20 @@ def enables_of(magnitude, half):
     return np.stack([half] + bits, axis=1).astype(bool)
 
 
+def offset_at(offset, totals, step, sign, magnitude, half):
+    """Input offset left with a code and the half cell in or out; totals are the halves'
+    currents, halves summed over their elements."""
+    return offset - step * dac_units(totals, sign, enables_of(magnitude, half))
+
+
 def trim(offset, halves, step, comparator_offset, decision_noise, rng):
     """The SAR's search on a vector of input offsets, each decision read by a noisy comparator.
     Returns the code's sign and magnitude, the limit flag and the residual input offset."""
     count = len(offset)
-    halves_sum = halves.sum(axis=3)
+    totals = halves.sum(axis=3)
 
     def residual(sign, magnitude, half):
-        return offset - step * dac_units(halves_sum, sign, enables_of(magnitude, half))
+        return offset_at(offset, totals, step, sign, magnitude, half)
 
     def comparator(sign, magnitude, half):
         seen = residual(sign, magnitude, half) + comparator_offset
