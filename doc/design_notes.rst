@@ -437,3 +437,26 @@ Second stage against the well's tie ring
    whose diffusion crossed their gates and made two extra devices with floating gates, so LVS
    failed. The PMOS rows now keep 2.4 um clear of the ring.
 
+Model HD3 12 dB too good
+   The first model run printed -103 dBc of HD3 at 0.8 Vppd, against -91 dBc from the hd3
+   bench at tt. The fit took the peak amplitude as half the peak-to-peak swing, but the
+   prediction took a quarter, which is 12 dB low at the same coefficient. Both now use half,
+   the model reads -91.2 dBc, and tests/test_model.py checks the formula on a known cubic and
+   a known coefficient.
+
+Control-language vector lost between analyses
+   The model bench read the supply in a ``let`` vector after its first .op and used it to set
+   the DAC code before the next one. Each analysis opens a new plot, so the vector was gone,
+   ngspice printed "no such variable" at both code changes, and the bench stopped on those
+   error lines. The value now goes into a shell variable with ``set``, which lives across
+   plots.
+
+Derates folded into the library checks
+   The flow writes the SDC out again, and write_sdc folds equal cell and net derates into one
+   global derate, which would also scale the Liberty setup and hold times. flow/constraint.sdc
+   now holds the check derate at 1.0, and flow/timing.tcl reads the original SDC.
+
+Figure read from the flow's standard error
+   signoff takes a "name = number" line from a command bench's standard error as a figure too,
+   and one line of the flow script's timing printout became an unwanted figure. run.sh now
+   reports its run time in plain words.

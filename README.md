@@ -108,19 +108,20 @@ The project's own rows, from the same runs on the extracted core:
 
 The model bench (benches/model.py with model/tsuga_model.py) takes its parameters from its own
 runs of the extracted core at each corner and is compared with a separate 1 MHz transient of the
-transistors. The flow bench takes rtl/sar.sv through the stock OpenROAD flow. Their rows, from
-`signoff sim signoff/tsuga.toml model` and `signoff sim signoff/tsuga.toml flow`:
+transistors. The flow bench takes rtl/sar.sv through the stock OpenROAD flow. Their rows came
+from `signoff sim signoff/tsuga.toml model` and `signoff sim signoff/tsuga.toml flow`, and
+`make test` gave the same figures:
 
-| Row | Limit | Result |
-|---|---|---|
-| Model against transistors, gain at 1 MHz | at most 0.3 dB | 0.018 to 0.030 dB (worst slow_hot) |
-| Dynamic range, 0.8 Vppd over the noise from 0.1 to 2.5 MHz (model, reported) | none | 66.6 to 68.6 dB |
-| Trim yield, trimmed offset at most 2 mV, 10,000 draws (model, reported) | none | 100% at every corner |
-| Model HD3 at 0.8 Vppd, project row | at most -60 dBc | -86.5 dBc (skew_hot) |
-| Model -3 dB bandwidth, project row | 1.8 to 3.6 MHz | 1.97 to 2.96 MHz |
-| Model trim step at the input, project row | 0.7 to 1.4 mV | 0.86 to 1.15 mV |
-| SAR worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.381 and 0.130 ns (hold) |
-| SAR routing violations after detailed routing | 0 | 0 (198 cells, 4,318 um2 core) |
+| Row | Limit | Result | From |
+|---|---|---|---|
+| Model against transistors, gain at 1 MHz | at most 0.3 dB | 0.018 to 0.030 dB (worst slow_hot) | model against the extracted core |
+| Dynamic range, 0.8 Vppd over the noise from 0.1 to 2.5 MHz (reported) | none | 66.6 to 68.6 dB | model |
+| Trim yield, trimmed offset at most 2 mV, 10,000 draws (reported) | none | 100% at every corner | model |
+| Model HD3 at 0.8 Vppd, project row | at most -60 dBc | -86.5 dBc (skew_hot) | model |
+| Model -3 dB bandwidth, project row | 1.8 to 3.6 MHz | 1.97 to 2.96 MHz | model |
+| Model trim step at the input, project row | 0.7 to 1.4 mV | 0.86 to 1.15 mV | model |
+| SAR worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.381 and 0.130 ns (hold) | routed SAR, OpenROAD |
+| SAR routing violations after detailed routing | 0 | 0 (198 cells, 4,318 um2 core) | routed SAR, OpenROAD |
 
 The drawn core passes signoff's DRC and LVS with no violation (density and antenna rules are not
 run by signoff on this cell), and has an area of 27,752 um2 and 2,104 fF of wiring capacitance.
