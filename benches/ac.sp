@@ -2,6 +2,9 @@
 .include spice/tsuga.sp
 .include benches/next_stage.inc
 
+* gain mode, 1 for 18 dB; the high-mode rows set it
+.param gain_hi = 0
+
 * Inputs through 100 ohm from the mixer's common mode. Gain and bandwidth are read at
 * input_cm from vdd/2, which the crossing runs move to either end.
 .param input_cm = 0
@@ -12,7 +15,7 @@ rsp srcp inp 100
 rsn srcn inn 100
 
 * logic held in reset: code 0, comparator clock off
-xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+xdut inp inn outp outn outp outn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("opamp.sp", "bias.sp", "trim_dac.sp", "comparator.sp")
+CELLS = ("opamp.sp", "feedback.sp", "bias.sp", "trim_dac.sp", "comparator.sp")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DESIGN = "sar.vvp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -59,8 +59,14 @@ def write_spiceinit(work):
 
 
 def next_stage():
-    """Bench supply, bias current and next-stage load, as the plain decks include them."""
-    return (ROOT / "benches" / "next_stage.inc").read_text()
+    """Bench supply, bias current, gain mode and next-stage load, as the plain decks include them.
+    The mode is the run's gain_hi parameter, 0 (12 dB) where the row sets none."""
+    mode = os.environ.get("SIGNOFF_GAIN_HI", "0")
+    try:
+        float(mode)
+    except ValueError:
+        fail(f"SIGNOFF_GAIN_HI is not a number: {mode}")
+    return f".param gain_hi = {mode}\n" + (ROOT / "benches" / "next_stage.inc").read_text()
 
 
 def amplifier():

@@ -2,6 +2,9 @@
 .include spice/tsuga.sp
 .include benches/next_stage.inc
 
+* gain mode, 1 for 18 dB; the high-mode rows set it
+.param gain_hi = 0
+
 vinp srcp half dc 0 ac 0.5 sin(0 0.05 1meg)
 vinn srcn half dc 0 ac -0.5 sin(0 -0.05 1meg)
 rsp srcp inp 100
@@ -12,7 +15,7 @@ rsn srcn inn 100
 .param out_vppd = 0.8
 .csparam out_vppd = {out_vppd}
 
-xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+xdut inp inn outp outn outp outn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
 
 .control
 set num_threads=1

@@ -182,7 +182,7 @@ rsp srcp inp 100
 rsn srcn inn 100
 
 * logic held in reset: code 0, comparator clock off
-xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+xdut inp inn outp outn outp outn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
 """
 
 

@@ -101,7 +101,7 @@ rsn srcn inn 100
 
 DUT = """
 * trim DAC driven straight, comparator clock off
-xdut inp inn outp outn outp outn ibias 0 0 comp an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd 0 tsuga_amp
+xdut inp inn outp outn outp outn ibias 0 0 gsel comp an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd 0 tsuga_amp
 van0 an0 0 0
 van1 an1 0 0
 van2 an2 0 0

@@ -3,6 +3,9 @@ vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 ibias vdd ibias 10u
 
+* gain mode pin, 1 for 18 dB
+vgain gsel 0 {gain_hi*vdd}
+
 * next stage, 10k and 1 pF per side to its own common mode
 xrl1 outp half 0 rppd w=1u l=38.65u b=0
 xrl2 outn half 0 rppd w=1u l=38.65u b=0

@@ -2,12 +2,15 @@
 .include spice/tsuga.sp
 .include benches/next_stage.inc
 
+* gain mode, 1 for 18 dB; the high-mode rows set it
+.param gain_hi = 0
+
 * differential input on one source, so input referral is to the differential input
 vinp srcp half dc 0 ac 1
 rsp srcp inp 100
 rsn half inn 100
 
-xdut inp inn outp outn outp outn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+xdut inp inn outp outn outp outn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
 
 .control
 set num_threads=1

@@ -2,6 +2,9 @@
 .include spice/tsuga.sp
 .include benches/next_stage.inc
 
+* gain mode, 1 for 18 dB; the high-mode rows set it
+.param gain_hi = 0
+
 vinp srcp half dc 0
 vinn srcn half dc 0
 rsp srcp inp 100
@@ -14,7 +17,7 @@ vpn outn drvn dc 0 ac 0
 ipp 0 drvp dc 0 ac 0
 ipn 0 drvn dc 0 ac 0
 
-xdut inp inn outp outn drvp drvn ibias 0 0 comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
+xdut inp inn outp outn drvp drvn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vdd 0 tsuga_amp
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ vforce srcp half dc {force}
 rsp srcp inp 100
 rsn half inn 100
 
-xdut inp inn outp outn ibias clk trim_en rst_n code_load code_in0 code_in1 code_in2 code_in3 code_in4
+xdut inp inn outp outn ibias clk trim_en gsel rst_n code_load code_in0 code_in1 code_in2 code_in3 code_in4
 + code0 code1 code2 code3 code4 done limit vdd 0 tsuga
 """
 

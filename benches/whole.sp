@@ -2,6 +2,7 @@
 * Run by whole.py, which supplies the models, the cells and a guard for the d_cosim bridge.
 .include spice/tsuga.sp
 .include benches/next_stage.inc
+.param gain_hi = 0
 
 * tester sequence: reset, trim with the inputs at the common mode, then a tone at 10 us
 vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
@@ -15,7 +16,7 @@ vinn srcn half dc 0 sin(0 -0.05 100k 10u)
 rsp srcp inp 100
 rsn srcn inn 100
 
-xdut inp inn outp outn ibias clk trim_en rst_n code_load 0 0 0 0 0 code0 code1 code2 code3 code4 done limit vdd 0 tsuga
+xdut inp inn outp outn ibias clk trim_en gsel rst_n code_load 0 0 0 0 0 code0 code1 code2 code3 code4 done limit vdd 0 tsuga
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * tsuga top level
 .include opamp.sp
+.include feedback.sp
 .include bias.sp
 .include trim_dac.sp
 .include comparator.sp
@@ -9,33 +10,17 @@
 * logic in reset drive this level directly. The op-amp's output stage comes out on drvp
 * and drvn, which tsuga ties to outp and outn, so the stability bench can break every
 * loop at one point.
-.subckt tsuga_amp inp inn outp outn drvp drvn ibias clk trim_en comp an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd vss
+.subckt tsuga_amp inp inn outp outn drvp drvn ibias clk trim_en gain_hi comp an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd vss
 
 xbias ibias ntail iref icas vdd vss bias
 
 * op-amp, input vgp/vgn; the CMFB senses the output pins
 xop vgp vgn drvp drvn outp outn x1p x1n vcm ibias ntail icas vdd vss opamp
 
-* input and feedback resistors, Rf is four Rin units in series for an exact ratio
-xrin1 inp vgn vss rppd w=1u l=38.65u b=0
-xrin2 inn vgp vss rppd w=1u l=38.65u b=0
-xrfp1 vgn rfp1 vss rppd w=1u l=38.65u b=0
-xrfp2 rfp1 rfp2 vss rppd w=1u l=38.65u b=0
-xrfp3 rfp2 rfp3 vss rppd w=1u l=38.65u b=0
-xrfp4 rfp3 outp vss rppd w=1u l=38.65u b=0
-xrfn1 vgp rfn1 vss rppd w=1u l=38.65u b=0
-xrfn2 rfn1 rfn2 vss rppd w=1u l=38.65u b=0
-xrfn3 rfn2 rfn3 vss rppd w=1u l=38.65u b=0
-xrfn4 rfn3 outn vss rppd w=1u l=38.65u b=0
-
-* 1.5 pF: pole at 2.65 MHz with 40k
-xcf1 vgn outp cap_cmim w=31.5u l=31.5u
-xcf2 vgp outn cap_cmim w=31.5u l=31.5u
-
-* CMFB reference, unloaded inside the macro
-xrv1 vdd vcm vss rppd w=0.5u l=192u b=0
-xrv2 vcm vss vss rppd w=0.5u l=192u b=0
-xcv vcm vss cap_cmim w=20u l=20u
+* feedback network with the gain-step gates, driven true and complement from standard cells
+xshi hi gain_hi vdd vss sg13g2_buf_1
+xshib hib gain_hi vdd vss sg13g2_inv_1
+xfb inp inn vgp vgn outp outn vcm hi hib vdd vss feedback
 
 * trim DAC steering, true and complement from standard cells
 xsan0 dan0 an0 vdd vss sg13g2_buf_1
@@ -75,11 +60,13 @@ xw6 outn vss cparasitic c=30f
 xw7 iref vss cparasitic c=10f
 xw8 cclk vss cparasitic c=5f
 xw9 vcm vss cparasitic c=5f
+xw10 hi vss cparasitic c=5f
+xw11 hib vss cparasitic c=5f
 .ends tsuga_amp
 
 * whole macro with the trim logic
-.subckt tsuga inp inn outp outn ibias clk trim_en rst_n code_load code_in0 code_in1 code_in2 code_in3 code_in4 code0 code1 code2 code3 code4 done limit vdd vss
-xamp inp inn outp outn outp outn ibias clk trim_en comp an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd vss tsuga_amp
+.subckt tsuga inp inn outp outn ibias clk trim_en gain_hi rst_n code_load code_in0 code_in1 code_in2 code_in3 code_in4 code0 code1 code2 code3 code4 done limit vdd vss
+xamp inp inn outp outn outp outn ibias clk trim_en gain_hi comp an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd vss tsuga_amp
 xsar clk rst_n trim_en code_load code_in0 code_in1 code_in2 code_in3 code_in4 comp lcode0 lcode1 lcode2 lcode3 lcode4 ldone llimit an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd vss sar_logic
 
 * output drivers
