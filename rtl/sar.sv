@@ -6,7 +6,8 @@
 // the code, take the sign, decide magnitude bits 3 to 0 and round with one comparison against the
 // half cell, and done then holds the code until rst_n, a new trim or a load. A load (code_load high
 // with trim_en low, on a falling edge) writes the code, sets done and clears limit, so every output
-// is defined by the load alone, whether or not a reset or a trim came before it.
+// is defined by the load alone, whether or not a reset or a trim came before it. When trim_en falls
+// before done, the search is abandoned with done low, and the DAC drives exactly the code shown.
 module sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -45,8 +46,14 @@ module sar (
   logic       holds;
   logic [4:0] enable_next;
   logic       search_rst_n;
+  logic [3:0] an_cells;
+  logic [3:0] bp_cells;
+  logic       an_half;
+  logic       bp_half;
 
   assign code  = {sign, magnitude};
+  assign an    = {an_cells, an_half};
+  assign bp    = {bp_cells, bp_half};
   assign holds = (comp == sign);
 
   // The step counter is held clear while trim_en is low, so that a new trim starts from the
@@ -126,19 +133,33 @@ module sar (
     if (!rst_n) begin
       sign      <= 1'b0;
       magnitude <= 4'd0;
-      half      <= 1'b0;
       done      <= 1'b0;
       limit     <= 1'b0;
-      an        <= 5'd0;
-      bp        <= 5'd0;
+      an_cells  <= 4'd0;
+      bp_cells  <= 4'd0;
     end else begin
       sign      <= sign_next;
       magnitude <= magnitude_next;
-      half      <= half_next;
       done      <= done_next;
       limit     <= limit_next;
-      an        <= enable_next & {5{sign_next}};
-      bp        <= enable_next & ~{5{sign_next}};
+      an_cells  <= enable_next[4:1] & {4{sign_next}};
+      bp_cells  <= enable_next[4:1] & ~{4{sign_next}};
+    end
+  end
+
+  // Half cell
+  // The half cell is on only during the rounding step, and code never shows it. It is cleared
+  // as soon as trim_en falls, without waiting for a clk edge that normal mode may never give,
+  // so that a search abandoned before done leaves the DAC at exactly the code shown.
+  always_ff @(negedge clk or negedge search_rst_n) begin
+    if (!search_rst_n) begin
+      half    <= 1'b0;
+      an_half <= 1'b0;
+      bp_half <= 1'b0;
+    end else begin
+      half    <= half_next;
+      an_half <= half_next & sign_next;
+      bp_half <= half_next & ~sign_next;
     end
   end
 

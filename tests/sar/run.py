@@ -91,7 +91,10 @@ def main():
     else:
         for label, when in tally["unknown"].items():
             print(f"unknown: {label} first at {when}")
+        for label, when in tally["wrong"].items():
+            print(f"not at its reset value: {label} first at {when}")
         print(f"output samples: {tally['samples']}")
+        print(f"wrong_outputs = {tally['wrong_outputs']}")
     print(f"{figure} = {tally[figure]}")
 
 

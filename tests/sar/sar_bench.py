@@ -13,6 +13,7 @@ SEARCH_EDGES = 7
 HOLD_CYCLES = 3
 
 OFFSETS = (0.4, -0.4, 0.6, -0.6, 5.3, -5.3, 15.4, -15.4, 15.6, -15.6, 20.0, -20.0)
+RESET_STATE = {"code": 0, "done": 0, "limit": 0, "an": 0, "bp": 0}
 
 
 def level(handle):
@@ -46,6 +47,22 @@ def expected_trim(offset):
     magnitude = int(abs(offset) + 0.5)
     limit = magnitude > 15
     return (int(offset > 0) << 4) | min(magnitude, 15), int(limit)
+
+
+def expected_partial(offset, edges):
+    """Code and DAC steering after the first edges of a search, before rounding."""
+    if edges < 2:
+        return 0, 0, 0
+    sign = int(offset > 0)
+    magnitude = 0b1000
+    half = 0
+    for trial in (0b1000, 0b0100, 0b0010, 0b0001)[: edges - 2]:
+        if abs(offset) < magnitude:
+            magnitude &= ~trial
+        magnitude |= trial >> 1
+        half = int(trial == 1)
+    enable = (magnitude << 1) | half
+    return (sign << 4) | magnitude, (enable if sign else 0), (0 if sign else enable)
 
 
 class Loop:
@@ -115,26 +132,28 @@ class Bench:
             self.miss(case, text)
         self.loop.misses.clear()
 
-    async def trim(self, offset, case=None):
+    async def begin_trim(self):
         dut = self.dut
-        case = case or f"trim {offset:+.1f}"
-        self.cases.append(case)
-        code, limit = expected_trim(offset)
-        an, bp = steering(code)
-        self.loop.offset = offset
-
-        # New trim from normal mode
         dut.code_load.value = 0
         dut.trim_en.value = 0
         await Timer(HALF_PERIOD_NS, unit="ns")
         dut.trim_en.value = 1
         await Timer(HALF_PERIOD_NS, unit="ns")
 
-        # Search
-        for edge in range(1, SEARCH_EDGES + 1):
+    async def search(self, case, offset, edges=SEARCH_EDGES):
+        """Falling edges of a search from its start, with trim_en already high."""
+        dut = self.dut
+        self.loop.offset = offset
+        for edge in range(1, edges + 1):
             await self.pulse()
             if edge < SEARCH_EDGES and level(dut.done) != 0:
                 self.miss(case, f"done is {dut.done.value} after falling edge {edge}")
+
+    async def finish(self, case, offset):
+        """Checks the searched code, then holds it in trim mode and in normal mode."""
+        dut = self.dut
+        code, limit = expected_trim(offset)
+        an, bp = steering(code)
         final = {"code": code, "done": 1, "limit": limit, "an": an, "bp": bp}
         self.check(case, "after falling edge 7", final)
         have_an, have_bp = level(dut.an), level(dut.bp)
@@ -158,6 +177,98 @@ class Bench:
         await self.pulse()
         self.check(case, "normal mode, one clk pulse without load", final)
         self.take_loop_misses(case)
+
+    async def trim(self, offset, case=None):
+        case = case or f"trim {offset:+.1f}"
+        self.cases.append(case)
+        await self.begin_trim()
+        await self.search(case, offset)
+        await self.finish(case, offset)
+
+    async def hold_reset(self, case, when):
+        """Asserts rst_n at the end of a low clk phase and holds it while the other inputs move."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        await Timer(COMPARATOR_DELAY_NS, unit="ns")
+        self.check(case, f"{when}, rst_n just asserted", RESET_STATE)
+
+        trim_en = level(dut.trim_en)
+        dut.code_in.value = 0b11111
+        dut.code_load.value = 1
+        for cycle in range(2):
+            await self.pulse()
+            self.check(case, f"{when}, rst_n held through {cycle + 1} clk pulses with code_load high", RESET_STATE)
+        dut.trim_en.value = 1 - trim_en
+        await self.pulse()
+        self.check(case, f"{when}, rst_n held through a clk pulse with trim_en {1 - trim_en}", RESET_STATE)
+        dut.code_load.value = 0
+        dut.trim_en.value = trim_en
+        await Timer(HALF_PERIOD_NS, unit="ns")
+        self.check(case, f"{when}, rst_n held, trim_en back to {trim_en}", RESET_STATE)
+
+        # Released half a period ahead of the next falling edge
+        dut.rst_n.value = 1
+        await Timer(HALF_PERIOD_NS - COMPARATOR_DELAY_NS, unit="ns")
+        self.check(case, f"{when}, rst_n released", RESET_STATE)
+
+    async def reset_in_search(self, offset, edges):
+        case = f"rst_n asserted after search edge {edges}, trim {offset:+.1f}"
+        self.cases.append(case)
+        await self.begin_trim()
+        await self.search(case, offset, edges)
+
+        # The search starts again from its first edge once rst_n is released with trim_en high
+        await self.hold_reset(case, f"search edge {edges}")
+        await self.search(case, offset)
+        await self.finish(case, offset)
+
+    async def reset_after_done(self, offset, mode):
+        case = f"rst_n asserted after done in {mode} mode, trim {offset:+.1f}"
+        self.cases.append(case)
+        dut = self.dut
+        await self.begin_trim()
+        await self.search(case, offset)
+        if mode == "normal":
+            dut.trim_en.value = 0
+            await self.pulse()
+
+        await self.hold_reset(case, f"done, {mode} mode")
+        dut.trim_en.value = 0
+        for cycle in range(2):
+            await self.pulse()
+            self.check(case, f"normal mode, {cycle + 1} clk pulses after reset without load", RESET_STATE)
+        self.take_loop_misses(case)
+
+    async def abandon(self, offset, edges):
+        case = f"trim_en low after search edge {edges}, trim {offset:+.1f}"
+        self.cases.append(case)
+        dut = self.dut
+        await self.begin_trim()
+        await self.search(case, offset, edges)
+
+        # The partial code, with the half cell after the last magnitude bit
+        code, an, bp = expected_partial(offset, edges)
+        partial = {"code": code, "done": 0, "limit": 0, "an": an, "bp": bp}
+        have = self.outputs()
+        for name, value in partial.items():
+            if have[name] != value:
+                self.miss(case, f"before trim_en fell: {name} is {shown(have[name], name)}, expected {shown(value, name)}")
+
+        # Abandoned: done stays low and the DAC drives the code shown, with no clk edge needed
+        an, bp = steering(code)
+        abandoned = {"code": code, "done": 0, "limit": 0, "an": an, "bp": bp}
+        dut.trim_en.value = 0
+        await Timer(COMPARATOR_DELAY_NS, unit="ns")
+        self.check(case, "just after trim_en fell", abandoned)
+        await Timer(HALF_PERIOD_NS - COMPARATOR_DELAY_NS, unit="ns")
+        for cycle in range(2):
+            await self.pulse()
+            self.check(case, f"normal mode, {cycle + 1} clk pulses without load", abandoned)
+
+        # Restarted from normal mode
+        await self.begin_trim()
+        await self.search(case, offset)
+        await self.finish(case, offset)
 
     async def load(self, case, code):
         dut = self.dut
@@ -185,7 +296,10 @@ class Bench:
 async def trim_and_load(dut):
     bench = Bench(dut)
 
-    # Power-up, reset and a load with clk otherwise idle
+    # Power-up with rst_n low, then clk pulses under reset and after it
+    case = "power-up reset"
+    bench.cases.append(case)
+    await Timer(10, unit="ns")
     dut.clk.value = 0
     dut.rst_n.value = 0
     dut.trim_en.value = 0
@@ -193,8 +307,9 @@ async def trim_and_load(dut):
     dut.code_in.value = 0
     dut.comp.value = 0
     await Timer(HALF_PERIOD_NS, unit="ns")
-    dut.rst_n.value = 1
-    await Timer(HALF_PERIOD_NS, unit="ns")
+    await bench.hold_reset(case, "power-up")
+    await bench.pulse()
+    bench.check(case, "normal mode, one clk pulse after reset without load", RESET_STATE)
     await bench.load("load after reset", 0b10110)
 
     cocotb.start_soon(bench.loop.run())
@@ -204,6 +319,17 @@ async def trim_and_load(dut):
 
     await bench.load("load after trim", 0b00011)
     await bench.trim(-5.3, "trim -5.3 after a load")
+
+    # rst_n during a search and after done
+    for edges in range(1, SEARCH_EDGES):
+        await bench.reset_in_search(5.3 if edges % 2 else -5.3, edges)
+    await bench.reset_after_done(-9.6, "trim")
+    await bench.reset_after_done(9.6, "normal")
+
+    # trim_en dropped during a search, which then starts again
+    for edges in range(1, SEARCH_EDGES):
+        await bench.abandon(-10.7 if edges % 2 else 10.7, edges)
+    await bench.abandon(-4.2, SEARCH_EDGES - 1)
 
     tally = {
         "cases": bench.cases,
