@@ -31,11 +31,19 @@ unit: venv
 # The whole check that CI runs
 test: all venv unit signoff
 
-# Every configuration runs whole, and a failed one fails the target after the others have run
+# Every configuration runs whole and side by side, so that one configuration's single-threaded
+# drc and lvs do not wait for another's benches. -k lets the others finish when one fails, and
+# each configuration's output comes out in one piece when it ends.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: all venv
-	@status=0; for config in $(CONFIGS); do \
-	  PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@start=$$(date +%s); status=0; \
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run signoff/$*.toml || status=$$?; \
+	echo "== signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Main job: the macro trims itself and amplifies a 100 kHz tone, typical corner
 sim-whole: all venv

@@ -5,8 +5,11 @@
 * gain mode, 1 for 18 dB; the high-mode rows set it
 .param gain_hi = 0
 
-vinp srcp half dc 0 ac 0.5 sin(0 0.05 1meg)
-vinn srcn half dc 0 ac -0.5 sin(0 -0.05 1meg)
+* input common mode from vdd/2, moved by the crossing runs
+.param input_cm = 0
+vicm icm half dc {input_cm}
+vinp srcp icm dc 0 ac 0.5 sin(0 0.05 1meg)
+vinn srcn icm dc 0 ac -0.5 sin(0 -0.05 1meg)
 rsp srcp inp 100
 rsn srcn inn 100
 

@@ -1,11 +1,42 @@
-"""Trim bench: one mismatch sample, trimmed at 27 C, then its code loaded back at the corner's
-temperature. Run by signoff as a command bench, once for each corner and sample."""
+"""Trim bench: one mismatch sample, trimmed at 27 C, then stepped to the 18 dB mode with the
+same code, then its code loaded back at the corner's temperature. Run by signoff as a command
+bench, once for each corner and sample."""
 import argparse
 import sys
 
+import numpy as np
+
+from harmonics import read_wrdata
 from cosim import Setup, fail, need, next_stage, run
 
 GAIN = 4.0
+GAIN_HIGH = 8.0
+
+# gain_hi rises 1 us after trim_en falls; the 18 dB figures come from the last microsecond
+MODE_STEP_S = 9.0e-6
+FINAL_WINDOW_S = 1.0e-6
+
+# An eighth of a DAC step at the input in the 18 dB mode, and 1 mV of common mode
+SETTLE_VOD_V = 1.0e-3
+SETTLE_VOCM_V = 1.0e-3
+
+
+def settle_time(time, value, start, window, tolerance):
+    """Time from start until value last leaves final +- tolerance, where final is the mean of the
+    record's last window. A record that is still outside at its end settles at its end."""
+    if time[-1] - start < 2 * window:
+        raise ValueError(f"record ends {time[-1] - start:.3g} s after the step, needs {2 * window:.3g} s")
+    final = value[time >= time[-1] - window].mean()
+    outside = np.nonzero((time > start) & (np.abs(value - final) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 == len(time):
+        return time[-1] - start, final
+    # crossing back inside, interpolated between the last sample outside and the next
+    excess = abs(value[last] - final) - tolerance
+    fall = excess - (abs(value[last + 1] - final) - tolerance)
+    return time[last] - start + (time[last + 1] - time[last]) * excess / fall, final
 
 INPUTS = """
 * inputs held at the common mode, with an optional offset forced at the input
@@ -13,14 +44,16 @@ vforce srcp half dc {force}
 rsp srcp inp 100
 rsn half inn 100
 
-xdut inp inn outp outn ibias clk trim_en gsel rst_n code_load code_in0 code_in1 code_in2 code_in3 code_in4
+xdut inp inn outp outn ibias clk trim_en gstep rst_n code_load code_in0 code_in1 code_in2 code_in3 code_in4
 + code0 code1 code2 code3 code4 done limit vdd 0 tsuga
 """
 
-# Seven clock periods: the SAR clears, takes the sign, decides four bits and rounds
+# Seven clock periods: the SAR clears, takes the sign, decides four bits and rounds. Then the
+# code stays, and gain_hi steps to 18 dB at 9 us.
 TRIM = """
 vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vtrim trim_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 8u {vdd} 8.002u 0)
+vstep gstep 0 pwl(0 0 9u 0 9.002u {vdd})
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 7)
 vload code_load 0 0
 vc0 code_in0 0 0
@@ -32,13 +65,13 @@ vc4 code_in4 0 0
 .control
 set num_threads=1
 option method=gear
-tran 5n 9.6u 0 5n
+tran 5n 12u 0 5n
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2
 meas tran before avg vod from=0.6u to=0.95u
-meas tran after avg vod from=8.5u to=9.5u
+meas tran after avg vod from=8.3u to=8.95u
 meas tran cm_before avg vocm from=0.6u to=0.95u
-meas tran cm_after avg vocm from=8.5u to=9.5u
+meas tran cm_after avg vocm from=8.3u to=8.95u
 let supply = v(vdd)[length(vdd)-1]
 echo "out_before = $&before"
 echo "out_after = $&after"
@@ -46,9 +79,17 @@ echo "vocm_before = $&cm_before"
 echo "vocm_after = $&cm_after"
 echo "supply = $&supply"
 foreach pin code0 code1 code2 code3 code4 done limit
-  meas tran level find v($pin) at=9.5u
+  meas tran level find v($pin) at=8.9u
   echo "$pin = $&level"
 end
+
+* the 18 dB mode after the step, for its offset and settling
+linearize v(outp) v(outn)
+let vod = v(outp)-v(outn)
+let vocm = (v(outp)+v(outn))/2
+set wr_singlescale
+wrdata mode_vod.txt vod
+wrdata mode_vocm.txt vocm
 .endc
 """
 
@@ -56,6 +97,7 @@ end
 HOLD = """
 vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vtrim trim_en 0 0
+vstep gstep 0 0
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 1)
 vload code_load 0 pwl(0 0 0.5u 0 0.502u {vdd} 2u {vdd} 2.002u 0)
 """
@@ -93,9 +135,19 @@ echo "out_held = $&held"
 """)
     need(held, ("out_held",), "hold")
 
+    try:
+        time, vod = read_wrdata(setup.work / "mode_vod.txt")
+        vocm_time, vocm = read_wrdata(setup.work / "mode_vocm.txt")
+        vod_settle, vod_high = settle_time(time, vod, MODE_STEP_S, FINAL_WINDOW_S, SETTLE_VOD_V)
+        vocm_settle, _ = settle_time(vocm_time, vocm, MODE_STEP_S, FINAL_WINDOW_S, SETTLE_VOCM_V)
+    except (OSError, ValueError) as error:
+        fail(f"mode step record: {error}")
+
     print(f"untrimmed_mv = {abs(trimmed['out_before']) / GAIN * 1000:.4f}")
     print(f"trimmed_mv = {abs(trimmed['out_after']) / GAIN * 1000:.4f}")
     print(f"held_mv = {abs(held['out_held']) / GAIN * 1000:.4f}")
+    print(f"trimmed_high_mv = {abs(vod_high) / GAIN_HIGH * 1000:.4f}")
+    print(f"mode_settle_us = {max(vod_settle, vocm_settle) * 1e6:.4f}")
     print(f"code = {code}")
     print(f"done = {bits['done']}")
     print(f"limit = {bits['limit']}")
