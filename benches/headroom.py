@@ -208,7 +208,7 @@ def main():
     for group, names in groups.items():
         print(f"{group}_margin_mv = {min(values[name] for name in names):.2f}")
     for name in tones:
-        print(f"tone_vppd = {values[name]:.4f}")
+        print(f"{name} = {values[name]:.4f}")
     return 0
 
 

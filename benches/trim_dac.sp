@@ -1,8 +1,12 @@
 * Trim DAC transfer, output resistance and settling
 
-.include spice/trim_dac.sp
+.include spice/tsuga.sp
+.include benches/next_stage.inc
 
 .options method=gear reltol=1e-4
+
+* gain mode, 1 for 18 dB; the high-mode rows set it
+.param gain_hi = 0
 
 * Code index
 * n runs from 0 to 63 in rising order of the ideal level. Sign 0 runs from magnitude 15
@@ -13,11 +17,23 @@
 .func half_bit(n) {half_steps(n) - 2 * magnitude(n)}
 .func bit(m, k) {floor(m / pow(2, k) + 0.01) - 2 * floor(m / pow(2, k + 1) + 0.01)}
 
-* Supply, reference and held first-stage nodes
-vdd vdd 0 {vdd}
+* Reference and held first-stage nodes
+* The outputs are moved to the amplifier's first-stage nodes (0.61 to 1.02 V over the
+* corners) before any sweep, so that switches and cascodes see the drops they have there.
 iref vdd iref 2u
-vsinkp sinkp 0 {vdd / 2 + 0.05}
-vsinkn sinkn 0 {vdd / 2 + 0.05}
+vsinkp sinkp 0 {vdd / 2}
+vsinkn sinkn 0 {vdd / 2}
+
+* Amplifier with its logic held off, on a supply of its own
+* It is switched off with ibias after the operating point. Left powered, it stopped the
+* step's transient at slow_hot (timestep too small in a feedback resistor) and took 40%
+* more CPU.
+vamp vamp 0 {vdd}
+vinp srcp half dc 0
+vinn srcn half dc 0
+rsp srcp inp 100
+rsn srcn inn 100
+xamp inp inn outp outn outp outn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vamp 0 tsuga_amp
 
 * Code source, with a step from -15 to +15 for the transient
 vcode code 0 dc 0 pulse(1 62 0.2u 1p 1p 0.6u 2u)
@@ -60,6 +76,25 @@ xdac iref sinkp sinkn an0 an1 an2 an3 an4 anb0 anb1 anb2 anb3 anb4 bp0 bp1 bp2 b
 
 .control
 set num_threads=1
+
+* Outputs to the first-stage nodes
+op
+let held_p = v(xamp.x1p)
+let held_n = v(xamp.x1n)
+let rout_from = held_p - 0.15
+let rout_to = held_p + 0.15
+echo "held_p_v = $&held_p"
+echo "held_n_v = $&held_n"
+set held_p = "$&held_p"
+set held_n = "$&held_n"
+set rout_from = "$&rout_from"
+set rout_to = "$&rout_to"
+alter vsinkp dc = $held_p
+alter vsinkn dc = $held_n
+alter vamp dc = 0
+alter ibias dc = 0
+alter vhalf dc = 0
+
 save i(vsinkp) i(vsinkn) v(code)
 
 * Static transfer
@@ -83,15 +118,16 @@ let full_scale_ua = 1e6 * difference[62]
 let half_step_lsb = (difference[33] - difference[32]) / unit
 print cm_change_ua total_ua unit_ua dnl_max_lsb inl_max_lsb full_scale_ua half_step_lsb
 
-* Output resistance of sinkp at code 0
+* Output resistance of sinkp at code 0, 150 mV either side of the held node
 alter vcode dc = 32
-dc vsinkp 0.5 0.8 0.01
+dc vsinkp $rout_from $rout_to 0.01
 let conductance = deriv(-i(vsinkp))
 let rout_min_mohm = 1e-6 / vecmax(conductance[1,29])
 print rout_min_mohm
 
 * Full-scale step
 alter vcode dc = 1
+alter vsinkp dc = $held_p
 tran 1n 0.8u
 let step_difference = -i(vsinkn) + i(vsinkp)
 meas tran settled_difference avg step_difference from=0.7u to=0.8u

@@ -23,7 +23,9 @@ xref3 ref_drain mirror vss vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238
 xa0_0 drain_a0 mirror vss vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 * 2/2 cascode finger per unit element, weak inversion for a vdsat of 0.12 V
 xcascode_a0 steer_a0 iref drain_a0 vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1/0.3 switch finger per unit element, 5 mV drop at 0.5 V, 1.08 V and -40 C
+* 1/0.3 switch finger per unit element. From the first-stage node (0.61 to 1.02 V) it drops
+* 16 to 51 mV over the corners, which leaves the cascode below at least 108 mV above
+* saturation (slow_cold), so the cell current does not depend on it.
 xswitch_a0n sinkn an0 steer_a0 vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswitch_a0p sinkp anb0 steer_a0 vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0_0 drain_b0 mirror vss vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u

@@ -138,3 +138,51 @@ def test_bench_prints_no_figure_on_a_bad_netlist(tmp_path, monkeypatch, capsys):
     assert stop.value.code != 0
     out, err = capsys.readouterr()
     assert "margin" not in out and "cascode_p" in err
+
+
+def figures(low, high):
+    """What the headroom deck echoes, with every margin at 50 mV but pair_p_low_tone at 30."""
+    values = {"tail_margin_mv": 80.0, "tone_vppd_low": low, "tone_vppd_high": high}
+    for group in ("pair", "cascode", "load"):
+        for side in ("p", "n"):
+            for label in ("low", "high"):
+                for when in ("zero", "tone"):
+                    values[f"{group}_{side}_{label}_{when}"] = 50.0
+    values["pair_p_low_tone"] = 30.0
+    return values
+
+
+def run_main(tmp_path, monkeypatch, values):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+
+    class Bench:
+        def __init__(self):
+            self.netlist = str(netlist)
+
+        def run(self, name, body):
+            assert "tone_vppd_low" in body and "tone_vppd_high" in body
+            return values
+
+    monkeypatch.setattr(headroom, "Amplifier", Bench)
+    return headroom.main()
+
+
+@pytest.mark.parametrize("low, high", [(0.7912, 0.8087), (0.8087, 0.7912)])
+def test_each_tone_under_its_own_name(tmp_path, monkeypatch, capsys, low, high):
+    assert run_main(tmp_path, monkeypatch, figures(low, high)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["tone_vppd_low"] == f"{low:.4f}"
+    assert printed["tone_vppd_high"] == f"{high:.4f}"
+    assert "tone_vppd" not in printed
+    assert printed["pair_margin_mv"] == "30.00"
+
+
+def test_missing_tone_fails(tmp_path, monkeypatch, capsys):
+    values = figures(0.8, 0.8)
+    del values["tone_vppd_high"]
+    with pytest.raises(SystemExit) as stop:
+        run_main(tmp_path, monkeypatch, values)
+    assert stop.value.code != 0
+    out, err = capsys.readouterr()
+    assert "tone_vppd" not in out and "tone_vppd_high" in err
