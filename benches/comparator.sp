@@ -32,6 +32,10 @@ xbuffer q_buffered q vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q) v(inp) v(inn) i(vsense) i(vstep_p)
+save v(xdut.latch_p) v(xdut.latch_n) v(xdut.drain_p)
+save @n.xdut.xm1.nsg13_lv_nmos[gm] @n.xdut.xm2.nsg13_lv_nmos[gm] @n.xdut.xm1.nsg13_lv_nmos[ids]
+save @n.xdut.xm1.nsg13_lv_nmos[sid] @n.xdut.xm2.nsg13_lv_nmos[sid]
+save @n.xdut.xm4.nsg13_lv_nmos[vgs] @n.xdut.xm4.nsg13_lv_nmos[vth]
 tran 1n 30u 0 20n
 
 * Decisions late in each high phase
@@ -88,6 +92,72 @@ echo "energy_pj = $&energy"
 meas tran idle avg i(vsense) from=29.5u to=30u
 let idle_na = 1e9 * idle
 echo "idle_current_na = $&idle_na"
+
+* Integration noise, an estimate
+* ngspice has no periodic noise analysis, so we integrate the pair's white drain noise
+* density (the sid that .noise uses) from the clock edge of the fourth decision until the
+* latch NMOS turns on, add the drains' reset noise, and refer both to the input through
+* the charge that the input moves in the same window.
+meas tran rise4 when v(clk)=$&half rise=1 td=3.9u
+let overdrive = @n.xdut.xm4.nsg13_lv_nmos[vgs] - @n.xdut.xm4.nsg13_lv_nmos[vth]
+meas tran latch_on when overdrive=0 rise=1 td=$&rise4
+let gm_pair = (@n.xdut.xm1.nsg13_lv_nmos[gm] + @n.xdut.xm2.nsg13_lv_nmos[gm]) / 2
+let sid_pair = (@n.xdut.xm1.nsg13_lv_nmos[sid] + @n.xdut.xm2.nsg13_lv_nmos[sid]) / 2
+let ids_left = @n.xdut.xm1.nsg13_lv_nmos[ids]
+meas tran signal_charge integ gm_pair from=$&rise4 to=$&latch_on
+meas tran noise_charge integ sid_pair from=$&rise4 to=$&latch_on
+meas tran drain_charge integ ids_left from=$&rise4 to=$&latch_on
+meas tran drain_start find v(xdut.drain_p) at=$&rise4
+meas tran drain_end find v(xdut.drain_p) at=$&latch_on
+let drain_cap = drain_charge / (drain_start - drain_end)
+let kelvin = @n.xdut.xm1.nsg13_lv_nmos[tk]
+let noise_uvrms = 1e6 * sqrt(noise_charge + 2 * 1.380649e-23 * kelvin * drain_cap) / signal_charge
+echo "noise_uvrms = $&noise_uvrms"
+
+* Latch gains
+* A latch device's mismatch reaches the input divided by the gain ahead of it. We shift the
+* threshold of one latch device by 1 mV and compare the change of the latch differential
+* with the change that the -0.25 and +0.25 mV inputs of decisions 2 and 4 make, at the time
+* the differential reaches 10 mV in decision 4.
+let latch = v(xdut.latch_n) - v(xdut.latch_p)
+meas tran late when latch=10m rise=1 td=$&rise4
+let early = late - 2u
+meas tran plus find latch at=$&late
+meas tran minus find latch at=$&early
+set late_time = $&late
+set early_time = $&early
+let per_input = (plus - minus) / 0.5m
+set per_input = $&per_input
+set plus = $&plus
+set minus = $&minus
+
+* NMOS latch device on the inp side
+let nominal = @n.xdut.xm4.nsg13_lv_nmos[delvto]
+set nominal = $&nominal
+let shifted = nominal + 1m
+alter @n.xdut.xm4.nsg13_lv_nmos[delvto] = $&shifted
+tran 1n 4.1u 0 20n
+let latch = v(xdut.latch_n) - v(xdut.latch_p)
+meas tran shifted_plus find latch at=$late_time
+meas tran shifted_minus find latch at=$early_time
+let per_shift = (shifted_plus - ($plus) + shifted_minus - ($minus)) / 2 / 1m
+let gain = abs($per_input / per_shift)
+echo "latch_gain_n = $&gain"
+alter @n.xdut.xm4.nsg13_lv_nmos[delvto] = $nominal
+
+* PMOS latch device on the inp side
+let nominal = @n.xdut.xm6.nsg13_lv_pmos[delvto]
+set nominal = $&nominal
+let shifted = nominal + 1m
+alter @n.xdut.xm6.nsg13_lv_pmos[delvto] = $&shifted
+tran 1n 4.1u 0 20n
+let latch = v(xdut.latch_n) - v(xdut.latch_p)
+meas tran shifted_plus find latch at=$late_time
+meas tran shifted_minus find latch at=$early_time
+let per_shift = (shifted_plus - ($plus) + shifted_minus - ($minus)) / 2 / 1m
+let gain = abs($per_input / per_shift)
+echo "latch_gain_p = $&gain"
+alter @n.xdut.xm6.nsg13_lv_pmos[delvto] = $nominal
 .endc
 
 .end

@@ -154,7 +154,8 @@ def run_deck(work, deck):
     text = log.read_text()
     if code != 0:
         fail(f"ngspice stopped with {code}, see {log}")
-    if re.search(r"(?m)^\s*error", text, re.IGNORECASE):
+    # a vector of the deck's own may be named error_high, which is no ngspice error
+    if re.search(r"(?mi)^\s*error(?!\w)", text):
         fail(f"ngspice reported an error, see {log}")
     return text
 

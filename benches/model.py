@@ -1,15 +1,18 @@
 """Model bench: the model's parameters from block runs at this corner, its figures, and the
-transistors' gain at 1 MHz from a separate transient for comparison."""
+transistors' own gain at 1 and 2.5 MHz for comparison."""
+import argparse
 import math
+import os
 import re
 import sys
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
 import harmonics
-from cosim import ROOT, Amplifier, fail, need
-from headroom import NetlistError, subckt_mos
+from cosim import ROOT, Amplifier, amplifier, fail, figures, need, run_deck
+from headroom import NetlistError, logical_lines, subckt_mos
 
 sys.path.insert(0, str(ROOT / "model"))
 import tsuga_model as model  # noqa: E402
@@ -20,26 +23,29 @@ OFFSET_LIMIT_V = 2e-3
 FULL_SCALE_VPPD = 0.8
 BAND_HZ = (0.1e6, 2.5e6)
 TONE_HZ = 1e6
-TONE_INPUT_VPPD = 0.2
+COMPARISON_HZ = 2.5e6
 HD3_SWINGS_VPPD = (0.4, 0.6)
 DAC_CODE = 8
-WIRE_LOAD_F = 20e-15
-
-# The comparator's integration ahead of its latch divides the latch NMOS mismatch by 7 to 9
-# in the comparator's own runs, so we take 8. Its noise is the .noise estimate of the input
-# pair and latch during integration, 0.18 mVrms at its worst corner (ss, 85 C), because
-# ngspice has no periodic noise analysis to run here.
-COMPARATOR_LATCH_GAIN = 8
-COMPARATOR_NOISE_V = 0.18e-3
+SOURCE_OHM = 100
 
 ROLES = {
     "pair_p": ("opamp", "sg13_lv_nmos", "c1p", "inp", "tail"),
     "load_p": ("opamp", "sg13_lv_pmos", "x1p", "pgate", "vdd"),
     "comparator_pair": ("comparator", "sg13_lv_nmos", "drain_p", "inp", "tail"),
-    "comparator_latch": ("comparator", "sg13_lv_nmos", "latch_p", "latch_n", "drain_p"),
+    "comparator_latch_n": ("comparator", "sg13_lv_nmos", "latch_p", "latch_n", "drain_p"),
+    "comparator_latch_p": ("comparator", "sg13_lv_pmos", "latch_p", "latch_n", "vdd"),
 }
 PATHS = {"opamp": "xdut.xop", "trim_dac": "xdut.xdac"}
 DAC_ELEMENT = "xa0_0"
+COMPARATOR_FIGURES = ("latch_gain_n", "latch_gain_p", "noise_uvrms")
+
+# Feedback network, by the feedback block's own ports
+RESISTORS = {"rppd", "r"}
+CAPACITORS = {"cap_cmim", "cparasitic", "c"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+SUPPLIES = {"vss": "0", "vdd": "vdd"}
+# gate port: its level in the 18 dB mode
+GATES = {"hi": "vdd", "hib": "0"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -89,14 +95,261 @@ def kit_mismatch(header):
     return result
 
 
+# Feedback network from the netlist
+
+@dataclass(frozen=True)
+class Element:
+    instance: str
+    model: str
+    nets: tuple
+    parameters: tuple
+
+    @property
+    def ends(self):
+        return self.nets[:2]
+
+
+@dataclass(frozen=True)
+class Half:
+    input: str
+    node: str
+    output: str
+
+
+HALVES = {"p": Half("inp", "vgn", "outp"), "n": Half("inn", "vgp", "outn")}
+
+
+def subckt_elements(text, name):
+    """Ports and elements of the named subcircuit: instances, with the model as their last
+    word before the parameters, and plain resistors and capacitors."""
+    ports, body, depth = None, [], 0
+    for line in logical_lines(text):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0] == ".subckt":
+            if depth == 0 and len(words) > 1 and words[1] == name:
+                if ports is not None:
+                    raise NetlistError(f"subcircuit {name} is defined twice")
+                ports, depth = [word for word in words[2:] if "=" not in word], 1
+            elif depth:
+                depth += 1
+            continue
+        if words[0] == ".ends" and depth:
+            depth -= 1
+            continue
+        if depth == 1:
+            body.append(words)
+    if ports is None:
+        raise NetlistError(f"no subcircuit {name}")
+    if depth:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+
+    elements = []
+    for words in body:
+        positional = [word for word in words[1:] if "=" not in word]
+        named = tuple(word for word in words[1:] if "=" in word)
+        kind = words[0][0]
+        if kind == "x":
+            if len(positional) < 3:
+                raise NetlistError(f"unreadable instance in {name}: {' '.join(words)}")
+            elements.append(Element(words[0], positional[-1], tuple(positional[:-1]), named))
+        elif kind in "rc":
+            if len(positional) != 3:
+                raise NetlistError(f"unreadable element in {name}: {' '.join(words)}")
+            elements.append(Element(words[0], kind, tuple(positional[:2]), (positional[2],) + named))
+    return ports, elements
+
+
+def instance_nets(text, parent, child):
+    """The nets on each port of the one instance of child in parent."""
+    child_ports, _ = subckt_elements(text, child)
+    _, elements = subckt_elements(text, parent)
+    found = [element for element in elements if element.model == child]
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} instances of {child} in {parent}, expected one")
+    if len(found[0].nets) != len(child_ports):
+        raise NetlistError(f"{found[0].instance} in {parent} has {len(found[0].nets)} nets, "
+                           f"{child} has {len(child_ports)} ports")
+    return dict(zip(child_ports, found[0].nets))
+
+
+def branches(resistors, ports, start):
+    """Resistor branches that leave net start, grouped by the port each one ends on. A branch
+    runs through inner nets only, so series units and parallel fingers stay together."""
+    found, seen = {}, set()
+    for first in resistors:
+        if start not in first.ends or first.instance in seen:
+            continue
+        group, ends, frontier = [], set(), [first]
+        while frontier:
+            element = frontier.pop()
+            if element.instance in seen:
+                continue
+            seen.add(element.instance)
+            group.append(element)
+            for net in element.ends:
+                if net == start:
+                    continue
+                if net in ports:
+                    ends.add(net)
+                else:
+                    frontier += [other for other in resistors
+                                 if net in other.ends and other.instance not in seen]
+        if len(ends) != 1:
+            raise NetlistError(f"a resistor branch from {start} ends on "
+                               f"{', '.join(sorted(ends)) or 'no port'}")
+        found.setdefault(ends.pop(), []).extend(group)
+    return found
+
+
+def find_network(ports, elements, half):
+    """Rin, Rf, Cf, the gain-step gates with their switched Rin unit, and any other capacitor
+    on the summing node of one half, found by their nets."""
+    resistors = [element for element in elements if element.model in RESISTORS]
+    from_node = branches(resistors, ports, half.node)
+    for port, role in ((half.input, "Rin"), (half.output, "Rf")):
+        if port not in from_node:
+            raise NetlistError(f"no {role} from {half.node} to {port}")
+    unknown = set(from_node) - {half.input, half.output}
+    if unknown:
+        raise NetlistError(f"a resistor from {half.node} to {', '.join(sorted(unknown))}")
+
+    gates = [element for element in elements if element.model in MOS
+             and element.nets[1] in GATES and half.node in (element.nets[0], element.nets[2])]
+    if not gates:
+        raise NetlistError(f"no gain-step gate at {half.node}")
+    inner = {net for gate in gates for net in (gate.nets[0], gate.nets[2])} - {half.node}
+    if len(inner) != 1 or inner & set(ports):
+        raise NetlistError(f"the gain-step gates at {half.node} do not share one inner net")
+    switched = branches(resistors, ports, inner.pop())
+    if set(switched) != {half.input}:
+        raise NetlistError(f"no switched Rin from the gates at {half.node} to {half.input}")
+
+    capacitors = [element for element in elements
+                  if element.model in CAPACITORS and half.node in element.ends]
+    cf = [element for element in capacitors if half.output in element.ends]
+    if not cf:
+        raise NetlistError(f"no Cf from {half.node} to {half.output}")
+    return {"rin": from_node[half.input], "rf": from_node[half.output], "cf": cf,
+            "gates": gates + switched[half.input],
+            "node": [element for element in capacitors if element not in cf]}
+
+
+def copy_lines(elements, nets, prefix, ground=False):
+    """The elements again under new names: nets renamed through nets, the supplies kept, and
+    every other net given the prefix, or grounded."""
+    lines = []
+    for index, element in enumerate(elements):
+        renamed = [nets.get(net, SUPPLIES.get(net, "0" if ground else f"{prefix}_{net}"))
+                   for net in element.nets]
+        model_name = [element.model] if element.instance.startswith("x") else []
+        lines.append(" ".join([f"{element.instance}_{prefix}_{index}", *renamed, *model_name,
+                               *element.parameters]))
+    return lines
+
+
+def node_capacitors(elements, net, other_node):
+    """Capacitors on a net; one to the other summing node counts twice, because that node
+    moves the other way."""
+    found = [element for element in elements if element.model in CAPACITORS and net in element.ends]
+    return found + [element for element in found if other_node in element.ends]
+
+
+@dataclass
+class Design:
+    """What the bench reads from the netlists. node_loads holds, for each half, groups of
+    capacitors with the name of the summing node in their own subcircuit."""
+    devices: dict
+    dac_area: float
+    networks: dict
+    node_loads: dict
+    pair_gates: dict
+
+
+def read_design(netlist_text, top_text):
+    devices = {role: fingers(netlist_text, *spec) for role, spec in ROLES.items()}
+    element = [parameters for instance, _, _, parameters in subckt_mos(netlist_text, "trim_dac")
+               if instance == DAC_ELEMENT]
+    if not element:
+        raise NetlistError(f"no {DAC_ELEMENT} in subcircuit trim_dac")
+    dac_area = spice_number(element[0]["w"]) * spice_number(element[0]["l"]) * 1e12
+
+    ports, elements = subckt_elements(netlist_text, "feedback")
+    for gate in GATES:
+        if gate not in ports:
+            raise NetlistError(f"subcircuit feedback has no port {gate}")
+    both = netlist_text + "\n" + top_text
+    feedback_nets = instance_nets(both, "tsuga_amp", "feedback")
+    opamp_nets = instance_nets(both, "tsuga_amp", "opamp")
+    _, top = subckt_elements(top_text, "tsuga_amp")
+    _, opamp = subckt_elements(netlist_text, "opamp")
+
+    def opamp_port(net):
+        found = [name for name, top_net in opamp_nets.items() if top_net == net]
+        if len(found) != 1:
+            raise NetlistError(f"the summing node {net} reaches {len(found)} op-amp ports")
+        return found[0]
+
+    networks, node_loads, pair_gates = {}, {}, {}
+    for tag, half in HALVES.items():
+        other = next(other for other in HALVES.values() if other != half)
+        networks[tag] = find_network(ports, elements, half)
+        net, other_net = feedback_nets[half.node], feedback_nets[other.node]
+        port = opamp_port(net)
+        wire = node_capacitors(top, net, other_net)
+        if not wire:
+            raise NetlistError(f"no wire load on {net} in tsuga_amp")
+        node_loads[tag] = [(networks[tag]["node"], half.node), (wire, net),
+                           (node_capacitors(opamp, port, opamp_port(other_net)), port)]
+        pair_gates[tag] = [instance for instance, kind, nets, _ in subckt_mos(netlist_text, "opamp")
+                           if kind == "sg13_lv_nmos" and nets[1] == port and "tail" in (nets[0], nets[2])]
+        if not pair_gates[tag]:
+            raise NetlistError(f"no input pair device on op-amp port {port}")
+    return Design(devices, dac_area, networks, node_loads, pair_gates)
+
+
+def element_deck(design):
+    """Copies of each half's network elements on their own sources, with the figures to take
+    from the operating point and from one ac point: the resistors at vdd/2 +- 10 mV (rsw is
+    the switched unit through its gates in the 18 dB mode), the capacitors and the gates in
+    either mode at vdd/2 with the ac source on the summing node."""
+    lines, resistors, capacitors = ["* feedback network elements, copied from the netlist"], [], []
+    low = {gate: "0" if level == "vdd" else "vdd" for gate, level in GATES.items()}
+    for tag, found in design.networks.items():
+        half = HALVES[tag]
+        for role, group, port, levels in (("rin", found["rin"], half.input, {}),
+                                          ("rf", found["rf"], half.output, {}),
+                                          ("rsw", found["gates"], half.input, GATES)):
+            a, b = f"{tag}_{role}_a", f"{tag}_{role}_b"
+            lines += copy_lines(group, {port: a, half.node: b, **levels}, f"{tag}_{role}")
+            lines += [f"v{a} {a} 0 {{vdd/2+0.01}}", f"v{b} {b} 0 {{vdd/2-0.01}}"]
+            resistors.append((f"{tag}_{role}", f"0.02/abs(i(v{a}))"))
+
+        for role, group, far, levels in (("cf", found["cf"], half.output, {}),
+                                         ("gate_low", found["gates"], half.input, low),
+                                         ("gate_high", found["gates"], half.input, GATES)):
+            a, b = f"{tag}_{role}_a", f"{tag}_{role}_b"
+            lines += copy_lines(group, {half.node: a, far: b, **levels}, f"{tag}_{role}")
+            lines += [f"v{a} {a} 0 dc {{vdd/2}} ac 1", f"v{b} {b} 0 {{vdd/2}}"]
+            capacitors.append((f"{tag}_{role}", a))
+
+        # capacitors on the summing node in the feedback block, the top level and the op-amp
+        a = f"{tag}_wire_a"
+        for index, (group, net) in enumerate(design.node_loads[tag]):
+            lines += copy_lines(group, {net: a}, f"{tag}_wire{index}", ground=True)
+        lines.append(f"v{a} {a} 0 dc {{vdd/2}} ac 1")
+        capacitors.append((f"{tag}_wire", a))
+    capacitors = [(name, f"abs(imag(i(v{net})))/(2*pi*{COMPARISON_HZ:g})") for name, net in capacitors]
+    return lines, resistors, capacitors
+
+
 # Decks
 
-INPUTS = """
-* inputs through 100 ohm from the mixer's common mode
-vinp srcp half dc 0 ac 0.5 sin(0 {peak} 1meg)
-vinn srcn half dc 0 ac -0.5 sin(0 {negpeak} 1meg)
-rsp srcp inp 100
-rsn srcn inn 100
+INPUTS = f"""
+* inputs through {SOURCE_OHM} ohm from the mixer's common mode
+vinp srcp half dc 0 ac 0.5 sin(0 {{peak}} 1meg)
+vinn srcn half dc 0 ac -0.5 sin(0 {{negpeak}} 1meg)
+rsp srcp inp {SOURCE_OHM}
+rsn srcn inn {SOURCE_OHM}
 """
 
 DUT = """
@@ -114,26 +367,13 @@ vbp3 bp3 0 0
 vbp4 bp4 0 0
 """
 
-# Unit elements of the feedback network and the summing-node wire, on their own
-ELEMENTS = """
-xrunit ra rb 0 rppd w=1u l=38.65u b=0
-vra ra 0 {vdd/2+0.01}
-vrb rb 0 {vdd/2-0.01}
-xcunit ca 0 cap_cmim w=31.5u l=31.5u
-vca ca 0 dc {vdd/2} ac 1
-xwunit wa 0 cparasitic c=20f
-vwa wa 0 dc 0 ac 1
-"""
-
-
-def operating_control(probes):
+def operating_control(probes, resistors, capacitors):
+    """Operating point, two DAC codes, the loaded op-amp and the closed loop."""
     lines = [".control", "set num_threads=1", "op"]
-    for name, expression in probes:
+    for name, expression in probes + resistors:
         lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
     lines += [
         "set supply = $&vdd_value",
-        "let runit = 0.02/abs(i(vra))",
-        'echo "runit = $&runit"',
         "",
         "* two codes of the DAC's 8-unit cell, each sign",
         "alter van4 dc = $supply",
@@ -151,19 +391,24 @@ def operating_control(probes):
         "ac dec 20 1k 1g",
         "let aol = (v(outp)-v(outn))/(v(xdut.vgp)-v(xdut.vgn))",
         "let acl = (v(outp)-v(outn))/(v(inp)-v(inn))",
-        "let cunit = mag(i(vca))/(2*pi*real(frequency))",
-        "let wunit = mag(i(vwa))/(2*pi*real(frequency))",
-        "wrdata model_ac.txt real(aol) imag(aol) real(acl) imag(acl) cunit wunit",
-        ".endc",
+        "wrdata model_ac.txt real(aol) imag(aol) real(acl) imag(acl)",
+        "",
+        "* the transistors' closed loop and the copied capacitors at one frequency",
+        f"ac lin 1 {COMPARISON_HZ:g} {COMPARISON_HZ:g}",
+        "let closed_loop = mag((v(outp)-v(outn))/(v(inp)-v(inn)))",
+        'echo "closed_loop = $&closed_loop"',
     ]
+    for name, expression in capacitors:
+        lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    lines.append(".endc")
     return "\n".join(lines)
 
 
-NOISE = """
+NOISE = f"""
 * differential input on one source, so input referral is to the differential input
 vinp srcp half dc 0 ac 1
-rsp srcp inp 100
-rsn half inn 100
+rsp srcp inp {SOURCE_OHM}
+rsn half inn {SOURCE_OHM}
 
 .control
 set num_threads=1
@@ -269,21 +514,72 @@ def fit_cubic(swings_vppd, hd3_dbc):
     return coefficient, slope
 
 
-def main():
-    bench = Amplifier()
-    text = Path(bench.netlist).read_text()
-    try:
-        devices = {role: fingers(text, *spec) for role, spec in ROLES.items()}
-        element = [parameters for instance, _, _, parameters in subckt_mos(text, "trim_dac")
-                   if instance == DAC_ELEMENT]
-        if not element:
-            raise NetlistError(f"no {DAC_ELEMENT} in subcircuit trim_dac")
-        element_area = spice_number(element[0]["w"]) * spice_number(element[0]["l"]) * 1e12
-    except (NetlistError, ValueError) as error:
-        fail(f"{bench.netlist}: {error}")
-    mismatch = kit_mismatch(bench.header)
+def feedback_from(values):
+    """The mean of the two halves' elements as echoed by the small run. The summing node
+    carries the pair's gate capacitance from the operating point, because only the running
+    circuit knows the pair's inversion level, and the copied gates and wires from their ac
+    currents."""
+    halves = []
+    for tag in HALVES:
+        fixed = values[f"{tag}_wire"] + values[f"{tag}_pair_cgg"]
+        halves.append(model.Feedback(
+            rin=values[f"{tag}_rin"], rin_switched=values[f"{tag}_rsw"], rf=values[f"{tag}_rf"],
+            cf=values[f"{tag}_cf"], c_node=fixed + values[f"{tag}_gate_low"],
+            c_node_high=fixed + values[f"{tag}_gate_high"]))
+    return model.Feedback(*(float(np.mean([getattr(half, field.name) for half in halves]))
+                            for field in fields(model.Feedback)))
 
-    # operating point, DAC codes, loaded op-amp and the network's unit elements
+
+def comparator_body(text):
+    """The comparator bench's deck without its title and cell includes, which the run's own
+    header and netlist replace."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError("the comparator deck has no title line")
+    body = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*spice/\w+\.sp\s*$", line, re.I)]
+    if len(body) == len(lines) - 1:
+        raise ValueError("the comparator deck includes no cell")
+    if not any(line.strip().lower() == ".end" for line in body):
+        raise ValueError("the comparator deck has no .end")
+    return "\n".join(body) + "\n"
+
+
+def run_comparator(bench):
+    """The comparator bench's own deck at this corner: its latch gains and noise estimate."""
+    try:
+        body = comparator_body((ROOT / "benches" / "comparator.sp").read_text())
+    except (OSError, ValueError) as error:
+        fail(f"benches/comparator.sp: {error}")
+    deck = bench.work / "model_comparator.sp"
+    deck.write_text(f"* tsuga model_comparator\n{bench.header}\n.include {bench.netlist}\n{body}")
+    text = run_deck(bench.work, deck)
+    values = figures(text, "model_comparator")
+    need(values, list(COMPARATOR_FIGURES), "model_comparator")
+    return values
+
+
+def gain_mode():
+    text = os.environ.get("SIGNOFF_GAIN_HI", "0")
+    try:
+        return float(text) >= 0.5
+    except ValueError:
+        fail(f"SIGNOFF_GAIN_HI is not a number: {text}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--part", choices=("all", "step"), default="all",
+                        help="step: only the runs that the trim step needs")
+    part = parser.parse_args(argv).part
+    bench = Amplifier()
+    gain_hi = gain_mode()
+    try:
+        design = read_design(Path(bench.netlist).read_text(), amplifier())
+    except (OSError, NetlistError, ValueError) as error:
+        fail(f"{bench.netlist}: {error}")
+    devices = design.devices
+
+    # operating point, DAC codes, loaded op-amp, closed loop and copies of the network
     probes = [("vdd_value", "v(vdd)")]
     for role in ("pair_p", "load_p"):
         kind = ROLES[role][1]
@@ -294,11 +590,30 @@ def main():
     for parameter in ("gm", "ids"):
         probes.append((f"element_{parameter}",
                        f"abs(@n.{PATHS['trim_dac']}.{DAC_ELEMENT}.nsg13_lv_nmos[{parameter}])"))
-    small = bench.run("model_small", INPUTS.format(peak=0, negpeak=0) + DUT + ELEMENTS
-                      + operating_control(probes))
-    need(small, [name for name, _ in probes] + ["runit", "vod_plus", "vod_minus"],
-         "model_small")
+    for tag, instances in design.pair_gates.items():
+        probes.append((f"{tag}_pair_cgg", " + ".join(
+            f"abs(@n.{PATHS['opamp']}.{instance}.nsg13_lv_nmos[cgg])" for instance in instances)))
+    copies, resistors, capacitors = element_deck(design)
+    small = bench.run("model_small", INPUTS.format(peak=0, negpeak=0) + DUT + "\n".join(copies)
+                      + "\n" + operating_control(probes, resistors, capacitors))
+    need(small, [name for name, _ in probes + resistors + capacitors]
+         + ["vod_plus", "vod_minus", "closed_loop"], "model_small")
 
+    try:
+        frequency, ac = read_vectors(bench.work / "model_ac.txt", ["aol_re", "aol_im", "acl_re", "acl_im"])
+        opamp = fit_opamp(frequency, ac["aol_re"] + 1j * ac["aol_im"])
+    except ValueError as error:
+        fail(str(error))
+    feedback = feedback_from(small)
+    network = feedback.network(gain_hi)
+    closed_dc = abs(complex(network.response(frequency[0], opamp)))
+    step = (small["vod_minus"] - small["vod_plus"]) / (2 * DAC_CODE * closed_dc)
+    if part == "step":
+        print(f"trim_step_mv = {step * 1e3:.4f}")
+        return 0
+
+    mismatch = kit_mismatch(bench.header)
+    comparator_run = run_comparator(bench)
     noise = bench.run("model_noise", DUT + NOISE)
     need(noise, ["out_wideband"], "model_noise")
 
@@ -310,42 +625,37 @@ def main():
         _, level, vppd = harmonics.distortion(str(bench.work / f"{name}_out.txt"), TONE_HZ, 4)
         hd3.append((vppd, level))
 
-    # the transistors' gain at 1 MHz, a run of its own
-    peak = TONE_INPUT_VPPD / 4
+    # the transistors' gain at 1 MHz at full swing, a run of its own
+    peak = FULL_SCALE_VPPD / network.gain / 4
     bench.run("model_tone", INPUTS.format(peak=peak, negpeak=-peak) + DUT
               + TONE.format(name="model_tone", amplitude=""))
     tone_gain = harmonics.gain(str(bench.work / "model_tone_out.txt"),
                                str(bench.work / "model_tone_in.txt"), TONE_HZ, 4)
 
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
+    if not math.isfinite(kelvin):
+        fail("SIGNOFF_TEMP is not set")
     try:
-        frequency, ac = read_vectors(bench.work / "model_ac.txt",
-                                     ["aol_re", "aol_im", "acl_re", "acl_im", "cunit", "wunit"])
-        opamp = fit_opamp(frequency, ac["aol_re"] + 1j * ac["aol_im"])
         noise_frequency, noise_columns = read_vectors(bench.work / "model_noise.txt", ["density"])
         white, flicker = fit_noise(noise_frequency, noise_columns["density"])
+        opamp_noise = model.Noise.split(white, flicker, network, kelvin, SOURCE_OHM)
         cubic, slope = fit_cubic(*zip(*hd3))
     except ValueError as error:
         fail(str(error))
 
-    at_1m = lambda values: float(np.interp(math.log(TONE_HZ), np.log(frequency), values))
-    runit = small["runit"]
-    network = model.Network(rin=runit, rf=4 * runit, cf=at_1m(ac["cunit"]), c_node=at_1m(ac["wunit"]))
-    closed_dc = abs(complex(network.response(frequency[0], opamp)))
-
     # offset and trim, input-referred
     side = lambda role: model.Side(sum(area for _, area in devices[role]),
                                    small[f"{role}_gm"], small[f"{role}_ids"])
-    step = (small["vod_minus"] - small["vod_plus"]) / (2 * DAC_CODE * closed_dc)
-    element_sigma = math.hypot(mismatch["nmos"].vt_sigma(element_area) * small["element_gm"] / small["element_ids"],
-                               mismatch["nmos"].beta_sigma(element_area))
-    pair_area = sum(area for _, area in devices["comparator_pair"])
-    latch_area = sum(area for _, area in devices["comparator_latch"])
-    comparator_sigma = math.sqrt(2) * math.hypot(mismatch["nmos"].vt_sigma(pair_area),
-                                                 mismatch["nmos"].vt_sigma(latch_area) / COMPARATOR_LATCH_GAIN)
-    decision_noise = math.hypot(noise["out_wideband"], COMPARATOR_NOISE_V) / closed_dc
+    element_sigma = math.hypot(mismatch["nmos"].vt_sigma(design.dac_area) * small["element_gm"] / small["element_ids"],
+                               mismatch["nmos"].beta_sigma(design.dac_area))
+    area = lambda role: sum(area for _, area in devices[role])
+    comparator_sigma = model.comparator_sigma(
+        mismatch["nmos"], mismatch["pmos"], area("comparator_pair"), area("comparator_latch_n"),
+        area("comparator_latch_p"), comparator_run["latch_gain_n"], comparator_run["latch_gain_p"])
+    decision_noise = math.hypot(noise["out_wideband"], comparator_run["noise_uvrms"] * 1e-6) / closed_dc
 
     rng = np.random.default_rng(SEED)
-    offset = network.noise_gain * model.draw_opamp_offset(
+    offset = network.referral * model.draw_opamp_offset(
         rng, DRAWS, mismatch["nmos"], mismatch["pmos"], side("pair_p"), side("load_p"))
     halves = model.draw_dac(rng, DRAWS, element_sigma)
     comparator = rng.normal(0, comparator_sigma, DRAWS) / closed_dc
@@ -354,28 +664,48 @@ def main():
     untrimmed = model.offset_at(offset, halves.sum(axis=3), step, zero.astype(bool), zero, zero)
     np.savetxt(bench.work / "trim_residuals_mv.txt", residual * 1e3, fmt="%.5f")
 
+    low, high = feedback.network(False), feedback.network(True)
     model_gain = model.gain_db(network, opamp, TONE_HZ)
-    in_band = model.integrated_noise(model.noise_density(noise_frequency, white, flicker),
-                                     noise_frequency, *BAND_HZ)
+    model_comparison = model.gain_db(network, opamp, COMPARISON_HZ)
+    transistor_comparison = 20 * math.log10(small["closed_loop"])
+    in_band = lambda mode: model.integrated_noise(opamp_noise.density(noise_frequency, mode),
+                                                  noise_frequency, *BAND_HZ)
+    dynamic_range = lambda mode: model.dynamic_range_db(FULL_SCALE_VPPD, opamp_noise, mode, opamp, *BAND_HZ)
     print(f"gain_err_db = {model.gain_error_db(model_gain, tone_gain):.4f}")
     print(f"model_gain_1m_db = {model_gain:.4f}")
     print(f"tone_gain_1m_db = {tone_gain:.4f}")
-    print(f"dr_db = {model.dynamic_range_db(FULL_SCALE_VPPD, white, flicker, network, opamp, *BAND_HZ):.2f}")
+    print(f"gain_err_2m5_db = {model.gain_error_db(model_comparison, transistor_comparison):.4f}")
+    print(f"model_gain_2m5_db = {model_comparison:.4f}")
+    print(f"ac_gain_2m5_db = {transistor_comparison:.4f}")
+    print(f"dr_db = {dynamic_range(low):.2f}")
+    print(f"dr_hi_db = {dynamic_range(high):.2f}")
     print(f"trim_yield_pct = {model.yield_pct(residual, OFFSET_LIMIT_V):.2f}")
     print(f"hd3_dbc = {model.hd3_dbc(cubic, FULL_SCALE_VPPD):.2f}")
     print(f"hd3_slope = {slope:.3f}")
     print(f"pole_mhz = {model.bandwidth_hz(network, opamp) / 1e6:.4f}")
+    print(f"pole_hi_mhz = {model.bandwidth_hz(high, opamp) / 1e6:.4f}")
     print(f"rc_pole_mhz = {network.rc_pole_hz / 1e6:.4f}")
-    print(f"noise_uvrms = {in_band * 1e6:.2f}")
+    print(f"noise_uvrms = {in_band(low) * 1e6:.2f}")
+    print(f"noise_hi_uvrms = {in_band(high) * 1e6:.2f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"untrimmed_sigma_mv = {np.std(untrimmed) * 1e3:.4f}")
     print(f"trimmed_max_mv = {np.max(np.abs(residual)) * 1e3:.4f}")
     print(f"limit_pct = {100 * np.count_nonzero(limit) / DRAWS:.2f}")
     print(f"comparator_sigma_mv = {comparator_sigma * 1e3:.4f}")
+    print(f"comparator_latch_gain_n = {comparator_run['latch_gain_n']:.3f}")
+    print(f"comparator_latch_gain_p = {comparator_run['latch_gain_p']:.3f}")
+    print(f"comparator_noise_uvrms = {comparator_run['noise_uvrms']:.1f}")
     print(f"decision_noise_uv = {decision_noise * 1e6:.2f}")
     print(f"opamp_gain_db = {20 * math.log10(opamp.a0):.2f}")
     print(f"opamp_gbw_mhz = {opamp.gbw_hz / 1e6:.2f}")
     print(f"opamp_p2_mhz = {opamp.p2_hz / 1e6:.1f}")
+    print(f"opamp_noise_nv = {opamp_noise.white * 1e9:.2f}")
+    print(f"rin_kohm = {low.rin / 1e3:.4f}")
+    print(f"rin_hi_kohm = {high.rin / 1e3:.4f}")
+    print(f"rf_kohm = {feedback.rf / 1e3:.4f}")
+    print(f"cf_pf = {feedback.cf * 1e12:.4f}")
+    print(f"c_node_pf = {low.c_node * 1e12:.4f}")
+    print(f"c_node_hi_pf = {high.c_node * 1e12:.4f}")
     return 0
 
 

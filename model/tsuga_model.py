@@ -27,7 +27,8 @@ class Opamp:
 
 @dataclass
 class Network:
-    """One half of the feedback network: Rin, Rf in parallel with Cf, and the load on the summing node."""
+    """One half of the feedback network in one gain mode: Rin, Rf in parallel with Cf, and the
+    load on the summing node."""
     rin: float
     rf: float
     cf: float
@@ -46,9 +47,38 @@ class Network:
         return 1 / (2 * math.pi * self.rf * self.cf)
 
     @property
+    def gain(self):
+        return self.rf / self.rin
+
+    @property
     def noise_gain(self):
-        """Op-amp input offset to amplifier input, (Rin + Rf) / Rf."""
-        return (self.rin + self.rf) / self.rf
+        return (self.rin + self.rf) / self.rin
+
+    @property
+    def referral(self):
+        """Op-amp input offset or noise to the amplifier's input, (Rin + Rf) / Rf."""
+        return self.noise_gain / self.gain
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+@dataclass
+class Feedback:
+    """One half of the feedback network in both modes. rin_switched is the 18 dB mode's unit
+    with its gates' on-resistance, and each mode has its own summing-node load."""
+    rin: float
+    rin_switched: float
+    rf: float
+    cf: float
+    c_node: float
+    c_node_high: float
+
+    def network(self, gain_hi):
+        if gain_hi:
+            return Network(parallel(self.rin, self.rin_switched), self.rf, self.cf, self.c_node_high)
+        return Network(self.rin, self.rf, self.cf, self.c_node)
 
 
 def gain_db(network, opamp, frequency):
@@ -97,17 +127,54 @@ def integrated_noise(density, frequency, low, high, points=2000):
     return math.sqrt(np.trapezoid(power, grid))
 
 
-def output_noise(white, flicker, network, opamp, low, high, points=2000):
+def resistor_power(network, kelvin, source):
+    """Thermal noise of Rin, Rf and the source resistance of both halves at the input, V^2/Hz."""
+    rin = network.rin + source
+    return 2 * 4 * BOLTZMANN * kelvin * (rin + rin ** 2 / network.rf)
+
+
+def source_referral(network, source):
+    return (network.rin + source + network.rf) / network.rf
+
+
+@dataclass
+class Noise:
+    """The op-amp's own input noise (white in V/rtHz, flicker in V^2), the resistors'
+    temperature and the source resistance of each half."""
+    white: float
+    flicker: float
+    kelvin: float
+    source: float
+
+    @classmethod
+    def split(cls, white, flicker, network, kelvin, source):
+        """The op-amp's part of an amplifier's input-referred white and flicker noise, the rest
+        being the resistors' thermal noise."""
+        thermal = resistor_power(network, kelvin, source)
+        if white ** 2 <= thermal:
+            raise ValueError(f"white noise {white * 1e9:.2f} nV/rtHz is below the resistors' "
+                             f"{math.sqrt(thermal) * 1e9:.2f} nV/rtHz")
+        factor = source_referral(network, source)
+        return cls(math.sqrt(white ** 2 - thermal) / factor, flicker / factor ** 2, kelvin, source)
+
+    def density(self, frequency, network):
+        """The amplifier's input-referred density in one mode, V/rtHz."""
+        factor = source_referral(network, self.source)
+        return np.sqrt(resistor_power(network, self.kelvin, self.source)
+                       + (factor * noise_density(frequency, self.white, self.flicker)) ** 2)
+
+
+def output_noise(noise, network, opamp, low, high, points=2000):
     """Output noise over [low, high]: the input density shaped by the closed-loop response."""
     grid = np.logspace(math.log10(low), math.log10(high), points)
-    shaped = noise_density(grid, white, flicker) ** 2 * np.abs(network.response(grid, opamp)) ** 2
+    shaped = noise.density(grid, network) ** 2 * np.abs(network.response(grid, opamp)) ** 2
     return math.sqrt(np.trapezoid(shaped, grid))
 
 
-def dynamic_range_db(full_scale_vppd, white, flicker, network, opamp, low, high):
+def dynamic_range_db(full_scale_vppd, noise, network, opamp, low, high):
     """Full-scale sine at the output over the output noise in the band."""
     signal = full_scale_vppd / (2 * math.sqrt(2))
-    return 20 * math.log10(signal / output_noise(white, flicker, network, opamp, low, high))
+    return 20 * math.log10(signal / output_noise(noise, network, opamp, low, high))
 
 
 # Offset, by Pelgrom's law on each device's area
@@ -144,6 +211,14 @@ def draw_opamp_offset(rng, count, nmos, pmos, pair, load):
     """Op-amp input offset: the pair's own error plus the loads' error through gm_load / gm_pair."""
     return (draw_pair_error(rng, count, nmos, pair)
             + draw_pair_error(rng, count, pmos, load) * load.gm / pair.gm)
+
+
+def comparator_sigma(nmos, pmos, pair_area, latch_n_area, latch_p_area, gain_n, gain_p):
+    """Comparator offset sigma at its input: the pair, and each latch pair divided by the gain
+    ahead of it."""
+    return math.sqrt(2) * math.sqrt(nmos.vt_sigma(pair_area) ** 2
+                                    + (nmos.vt_sigma(latch_n_area) / gain_n) ** 2
+                                    + (pmos.vt_sigma(latch_p_area) / gain_p) ** 2)
 
 
 # Trim DAC and the search

@@ -59,3 +59,21 @@ def test_missing_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         cosim.Setup()
+
+
+def test_deck_vector_named_error_is_no_error(tmp_path, monkeypatch):
+    with_path(monkeypatch, fake_ngspice(tmp_path, "echo 'error_high = 0.1'\necho 'gain = 4'\n"))
+    text = cosim.run_deck(tmp_path, tmp_path / "deck.sp")
+    assert cosim.figures(text, "deck") == {"error_high": 0.1, "gain": 4.0}
+
+
+def test_ngspice_error_line_fails(tmp_path, monkeypatch):
+    with_path(monkeypatch, fake_ngspice(tmp_path, "echo 'Error: unknown subckt'\necho 'gain = 4'\n"))
+    with pytest.raises(SystemExit):
+        cosim.run_deck(tmp_path, tmp_path / "deck.sp")
+
+
+def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
+    with_path(monkeypatch, fake_ngspice(tmp_path, "echo 'gain = 4'\nexit 1\n"))
+    with pytest.raises(SystemExit):
+        cosim.run_deck(tmp_path, tmp_path / "deck.sp")
