@@ -39,7 +39,7 @@ Block                      Bench        Rows and limits
 opamp with cmfb            stability    phase_margin (at least 55 deg), cm_phase_margin (45 deg)
 opamp with cmfb            ac           gain (11.5 to 12.5 dB), bandwidth (1.8 to 3.6 MHz)
 opamp with cmfb            headroom     tail_margin (70 mV), pair_margin, cascode_margin and
-                                        load_margin (20 mV), headroom_swing (0.79 to 0.81 Vppd)
+                                        load_margin (20 mV), headroom_swing_low and _high (0.79 to 0.81 Vppd)
 bias                       startup      startup (at most 10 us)
 trim_dac                   trim_dac     dac_cm_current (at most 0.1 uA)
 comparator                 comparator   comparator_decisions (0), comparator_idle (100 nA)

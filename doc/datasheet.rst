@@ -73,6 +73,10 @@ Pins
      - input
      - CMOS
      - Active low. Clears the code and the search, and must be low at power-up
+   * - gain_hi
+     - input
+     - CMOS
+     - Low selects 12 dB, high selects 18 dB. A static mode pin, see Gain modes
    * - code_in[4:0]
      - input
      - CMOS
@@ -94,6 +98,37 @@ Pins
      - output
      - CMOS
      - High when the search ended at magnitude 15 with the polarity still unchanged
+
+Gain modes
+----------
+
+gain_hi switches a second input resistor per side in parallel with the first, so the gain goes
+from 4 (12 dB) to 8 (18 dB). Rf and Cf stay, so the pole stays where it is, and the
+input-referred noise falls because Rin halves. The input resistance falls from 10 to 5 kΩ per
+side, which the mixer must drive. The switch is a transmission gate at the op-amp's summing
+node, so the 12 dB path has no switch in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 48
+
+   * - gain_hi
+     - Gain
+     - Rin per side
+     - Use
+   * - 0
+     - 4 (12 dB)
+     - 10 kΩ
+     - Default. The trim is run in this mode
+   * - 1
+     - 8 (18 dB)
+     - 5 kΩ
+     - For a weaker mixer output. The 12 dB trim code holds
+
+gain_hi may change at any time outside a trim. After a change the output settles within 2 µs
+(mode_settle row). Keep gain_hi low from power-up through the trim: the trim reads the
+comparator in the 12 dB mode, and its code serves both modes, because an op-amp offset reaches
+the input as 5/4 of itself at 12 dB and 9/8 at 18 dB.
 
 Operating conditions
 --------------------

@@ -256,6 +256,58 @@ slack of 0.381 ns at the slow corner and 0.130 ns at the fast one, both hold (se
 to spare), and no violation after detailed routing (42 after the first pass). The kit's DRC
 was not run on the block's GDS, which is not part of the macro yet.
 
+Gain step
+---------
+
+A high level on gain_hi switches a second Rin unit per side in parallel with the fixed one, so
+Rf/Rin goes from 4 to 8 (12.04 to 18.06 dB). Rf and Cf stay, and with them the RC pole. The
+fixed unit has no switch, so the 12 dB path holds no MOS device in series. Both units and Rf
+are in spice/feedback.sp, the feedback block.
+
+The gate sits between the switched unit and the summing node, where the signal is smallest. At
+1.08 V a MOS switch at mid-supply has little drive, so we sized a transmission gate of 100/0.13
+um per device at its worst point. We measured its on-resistance with a 10 uA probe, the node at
+0.58 V (0.8 of an input common mode 50 mV high plus 0.2 of the output's):
+
+=================================== ========
+Corner                              Ron
+=================================== ========
+tt, 1.2 V, 27 C (node at 0.60 V)    45 ohm
+ss, 1.08 V, -40 C                   733 ohm
+ss, 1.08 V, 85 C                    158 ohm
+ff, 1.32 V, 85 C (node at 0.66 V)   18 ohm
+fs, 1.08 V, 85 C                    67 ohm
+ss, 1.08 V, -40 C, node at 0.48 V   128 ohm
+=================================== ========
+
+The switched unit is 0.17 um shorter than Rin (9.956 kohm), which takes out the typical 44
+ohm. The worst 733 ohm then lowers the 18 dB gain by Ron/(2 Rin), about 0.3 dB, and the ac
+bench reads 17.86 dB at slow_cold against 18.01 dB at tt. The drains of the ten fingers face
+the summing node, so each side carries five inner drains there.
+
+The 18 dB mode has a noise gain of 9 instead of 5, so its loop gain at 2 MHz is about 5 dB
+lower and the op-amp's lag takes more of the bandwidth. With Cf at 1.5 pF the 18 dB mode read
+1.83 MHz at slow_hot, 28 kHz inside the limit. Cf went to 1.4 pF (cap_cmim 30.4 um, pole at
+2.84 MHz), which gives both modes room at both ends. Runs of the ac bench on the extracted core,
+schematic feedback block (``signoff sim signoff/tsuga.toml ac``):
+
+============ ================ ================ ================ ================
+Cf           12 dB, slow_hot  12 dB, ff cold   18 dB, slow_hot  18 dB, ff cold
+============ ================ ================ ================ ================
+1.50 pF      2.00 MHz         3.15 MHz         1.83 MHz         2.95 MHz
+1.45 pF      2.08 MHz         3.27 MHz         1.89 MHz         3.05 MHz
+1.40 pF      2.14 MHz         3.37 MHz         1.94 MHz         3.14 MHz
+============ ================ ================ ================ ================
+
+"ff cold" is ff, 1.32 V, -40 C with bcs passives, a crossing that gives the highest pole and
+is now one of the crossings in doc/crossings.rst. 1.40 pF leaves 0.14 MHz at the low edge of
+the 18 dB mode and 0.23 MHz at the high edge of the 12 dB mode.
+
+The trim runs in the 12 dB mode and its code serves both. An op-amp offset reaches the input as
+5/4 of itself at 12 dB and 9/8 at 18 dB, so the residual in the 18 dB mode is about 10% lower.
+The trim bench steps gain_hi to 1 at 9 us, after done, with the code held, and reads the 18 dB
+offset and the settling of that step in the same transient.
+
 Planted faults
 --------------
 
@@ -460,3 +512,21 @@ Figure read from the flow's standard error
    signoff takes a "name = number" line from a command bench's standard error as a figure too,
    and one line of the flow script's timing printout became an unwanted figure. run.sh now
    reports its run time in plain words.
+
+18 dB bandwidth at the slow_hot edge
+   With the gain step added and Cf at 1.5 pF, the 18 dB mode's -3 dB bandwidth was 1.83 MHz at
+   slow_hot against the 1.8 MHz limit. The lower loop gain of a noise gain of 9 pulls that edge
+   down by about 0.17 MHz more than in the 12 dB mode. Cf went to 1.4 pF, which gives 1.94 MHz
+   there and 3.37 MHz at the fastest crossing of the 12 dB mode (see Gain step).
+
+Half cell left in the DAC after an abandoned trim
+   The half-cell flip-flops were cleared only by rst_n. With trim_en taken low after the sixth
+   falling edge, and usually no clk edge afterwards, the 0.5-step cell stayed on while code did
+   not show it (code +10 with 10.5 steps in the DAC). Those three flip-flops are now cleared
+   asynchronously by rst_n and trim_en together, the clear that the step counter already had.
+
+Reset values never checked
+   The SAR bench started every case with a load or a trim, and the reset test looked only for
+   unknown bits, so a SAR that came out of reset with done, limit and code 15 set passed both.
+   Both now compare every output with its reset value while rst_n is held and after release, and
+   the planted fault sar_reset_values.patch keeps that covered.

@@ -194,8 +194,8 @@ failed. These are the faults that the probes showed.
        coefficient as well (see the design notes).
      - Rows pair_margin, cascode_margin and load_margin (headroom bench, at least 20 mV over
        both sides, input common modes of vdd/2 +- 50 mV, zero signal and a settled 0.8 Vppd
-       tone at 1 MHz) at every corner on the extracted core, with row headroom_swing holding
-       the tone at 0.79 to 0.81 Vppd. The crossings in doc/crossings.rst run the same bench.
+       tone at 1 MHz) at every corner on the extracted core, with rows headroom_swing_low and
+       headroom_swing_high holding the tone at 0.79 to 0.81 Vppd at either input common mode. The crossings in doc/crossings.rst run the same bench.
    * - 18
      - The opamp_hd3 bench read -41.9 dBc at slow_hot with HD2 at -38.6 dBc, which a symmetric
        netlist cannot make. Its 2 to 6 us window held the open-loop pole's settling. The design
@@ -214,3 +214,84 @@ failed. These are the faults that the probes showed.
        from 2 uA), the same for every cell.
      - Row dac_dnl, the trim_mid and trim_limit rows at every corner, and the unit current that
        the trim_dac bench prints.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed design was probed after the drawn core, the model and the flow had landed: a
+clean-clone CI run, operating points at the five corners, the core extracted again, and the
+SAR bench, the reset test and the model's tests run against mutants. No binding row failed.
+R4 (supply straps sized by resistance) belongs to the drawing of the other blocks and is not
+covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - With the reset values changed to done = 1, sign = 1, magnitude = 15 and limit = 1, the
+       SAR bench reported no failure and the reset test no unknown output. No case asserted
+       rst_n during a search or after done. With trim_en dropped after the sixth falling edge
+       the half cell stayed in the DAC while code did not show it.
+     - medium
+     - The bench and the reset test compare every output with its reset value while rst_n is
+       held and after release. New cases assert rst_n after each of the first six edges and
+       after done, and drop trim_en after each edge and then restart the trim. The half-cell
+       flip-flops are cleared by rst_n and trim_en together, so an abandoned search leaves
+       exactly what code shows.
+     - Rows logic_bench, logic_reset and logic_reset_values (sar bench, 31 cases), and the
+       planted fault sar_reset_values.patch, which gives 9 failures.
+   * - 21
+     - The 1 MHz gain error stayed within the 0.3 dB row with an ideal op-amp, with the loop
+       term doubled and with the GBW divided by 3, and the model's tests passed with the op-amp
+       gain doubled or halved and with the summing-node capacitance doubled.
+     - medium
+     - A unit test of the closed loop against its closed form (finite a0 and p1, loaded
+       summing node), and a figure that compares the model with the transistors' own
+       closed-loop ac at 2.5 MHz.
+     - Row model_agreement_2m5 (at most 0.1 dB at the five corners) and
+       tests/test_model.py, which fails on each of those mutants.
+   * - 22
+     - The offset test set a_beta to 0, so swapping Id/gm for gm/Id took the untrimmed sigma
+       from 0.57 to 14.6 mV and no test or row failed.
+     - medium
+     - A test with a_vt = 0 and a known a_beta, and rows on the model's untrimmed sigma and
+       on its limit rate.
+     - Rows model_untrimmed_sigma (at most 2 mV) and model_limit_rate (at most 0.27%), and
+       the current-factor test, which fails on the swapped, halved and dropped term.
+   * - 23
+     - Rin, Rf, Cf and a 20 fF summing-node load were typed into the model bench, so a changed
+       Cf moved the transistors' pole and not the model's. The comparator's latch gain and
+       noise were design-time constants, and its PMOS latch pair was left out.
+     - medium
+     - The model bench finds every element of the feedback block by its nets in the netlist
+       it is handed and measures copies of them at the corner. The summing node carries the
+       pair's gate capacitance (0.74 pF at tt) and the gain-step gates. The model bench runs
+       the comparator's own deck, which prints both latch gains and a noise estimate, and the
+       comparator offset has the PMOS latch term.
+     - The model rows at the five corners, and the test that a changed Cf moves model_pole.
+   * - 24
+     - The DAC switch's comment claimed 5 mV of drop at 0.5 V. The DAC bench held its outputs
+       at vdd/2 + 50 mV instead of at the first-stage node. The start-up bench turned ibias on
+       before the supply only. The headroom bench printed two swings under one name.
+     - low
+     - The comment gives the measured drop, 16 to 51 mV over the corners with the cascode at
+       least 108 mV above saturation. The DAC bench holds its outputs at the first-stage node
+       of the amplifier at its corner. The start-up bench adds ibias ramping with the supply
+       and ibias arriving 5 us late. The headroom bench prints tone_vppd_low and
+       tone_vppd_high.
+     - Rows dac_dnl and dac_cm_current, startup, startup_ramp and startup_late, and
+       headroom_swing_low and headroom_swing_high, at their corners.
+   * - 25
+     - CI took 2020 s on 8 cores, 618 s of it in the faults check, because the model's fault
+       reran the whole model bench at five corners.
+     - medium
+     - The fault aims at a short bench of the trim step alone (model_step, 18 s against
+       245 s), the configurations run side by side, and each new bench's CPU time is in the
+       design notes.
+     - The run time that .ci/run prints.
