@@ -3,9 +3,9 @@ tsuga IF amplifier
 
 tsuga is the I-path IF amplifier of a low-IF GPS L1 receiver, delivered as a hard macro on IHP
 SG13G2 with sg13_lv devices only. It is one fully differential inverting active-RC stage with a
-gain of 4 (12 dB) and a first-order pole at 2.65 MHz, so the 2 MHz IF passes and the noise above
-it is rolled off. It drives 0.8 Vppd into the next stage from a single 1.08 to 1.32 V supply over
--40 to 85 C.
+gain of 4 (12 dB), or 8 (18 dB) with gain_hi high, and a first-order pole at 2.84 MHz, so the
+2 MHz IF passes and the noise above it is rolled off. It drives 0.8 Vppd into the next stage
+from a single 1.08 to 1.32 V supply over -40 to 85 C.
 
 The input offset is trimmed once on the tester. A signed 5-bit current DAC on the op-amp's first
 stage cancels the offset, and in trim mode a StrongARM comparator reads the outputs while a
@@ -19,7 +19,7 @@ Block diagram
 
 .. code-block:: text
 
-                 Rin 10k        Rf 4 x 10k || Cf 1.5p
+                 Rin 10k        Rf 4 x 10k || Cf 1.4p
       inp ──Rs──/\/\──┬────────/\/\──────────┬──────────────── outp ──┬── next stage
                       │   ┌─────────────┐    │                         │  (10k to its own CM, 1p)
                       └──►│-  opamp   +o├────┘                         │
@@ -418,7 +418,7 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - ≤ 0.3
      - model and extracted, make test
 
-The closed-loop pole is set by Rf and Cf (40 kΩ and 1.5 pF, 2.65 MHz with typical passives).
+The closed-loop pole is set by Rf and Cf (40 kΩ and 1.4 pF, 2.84 MHz with typical passives).
 The -3 dB bandwidth follows the rppd and cmim corners, from 2.00 MHz with slow passives to
 3.03 MHz with fast ones, and at tt the op-amp's finite gain-bandwidth puts it at 2.48 MHz.
 The output noise is printed by the noise bench beside its row (figure out_wideband_uvrms), and
@@ -477,6 +477,12 @@ against the half cell.
 5. Read code[4:0] and limit, then take trim_en low and leave clk low. The code is held.
    A part with limit set has an offset beyond the ±15 mV trim range and is rejected.
 6. Store the code.
+
+gain_hi stays low from power-up through the trim, and the code serves both gain modes. If
+trim_en is taken low before done rises, the search is abandoned. done and limit stay low, the
+half cell is switched off at once without a clk edge, and the DAC drives the partial code shown
+on code[4:0], which must not be stored. Raising trim_en again starts a new search of seven clk
+periods from the first edge.
 
 In service, the stored code is loaded after power-up. With rst_n released and trim_en low, put
 the code on code_in[4:0], raise code_load and give one full clk pulse. The code is loaded on the

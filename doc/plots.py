@@ -138,32 +138,40 @@ def finish(figure, path, caption):
 
 
 def closed_loop(runs, out):
-    folders = {corner: run_folder(runs, "ac", corner) for corner in CORNERS}
-    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True,
+    """Both gain modes at the five corners: 12 dB solid, 18 dB (gain_hi = 1) dashed."""
+    modes = (("", "-"), ("_gain_hi_1", "--"))
+    folders = {(corner, mode): run_folder(runs, "ac", corner, mode) for corner in CORNERS for mode, _ in modes}
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True,
                                                     gridspec_kw={"height_ratios": (3, 2)})
-    for corner, folder in folders.items():
-        data = read_columns(folder / "ac_gain.txt", "frequency", ("gain", "phase_deg"))
-        edge = read_figures(folder / "run.log", ("gain_100k_db", "f3db_mhz"))
-        colour = COLOURS[corner]
-        gain_axis.semilogx(data["frequency"], data["gain"], color=colour,
-                           label=f"{corner}, {edge['f3db_mhz']:.2f} MHz")
-        gain_axis.plot(edge["f3db_mhz"] * 1e6, edge["gain_100k_db"] - 3, "o", color=colour, markersize=4)
-        phase_axis.semilogx(data["frequency"], data["phase_deg"], color=colour)
+    for corner in CORNERS:
+        edges, lines = [], []
+        for mode, style in modes:
+            folder = folders[(corner, mode)]
+            data = read_columns(folder / "ac_gain.txt", "frequency", ("gain", "phase_deg"))
+            edge = read_figures(folder / "run.log", ("gain_100k_db", "f3db_mhz"))
+            colour = COLOURS[corner]
+            lines += gain_axis.semilogx(data["frequency"], data["gain"], color=colour, linestyle=style)
+            gain_axis.plot(edge["f3db_mhz"] * 1e6, edge["gain_100k_db"] - 3, "o", color=colour, markersize=4)
+            phase_axis.semilogx(data["frequency"], data["phase_deg"], color=colour, linestyle=style)
+            edges.append(edge["f3db_mhz"])
+        lines[0].set_label(f"{corner}, {edges[0]:.2f} and {edges[1]:.2f} MHz")
     for limit in BANDWIDTH_LIMITS_MHZ:
         for axis in (gain_axis, phase_axis):
             axis.axvline(limit * 1e6, color="0.5", linestyle="--", linewidth=0.8)
-    gain_axis.text(BANDWIDTH_LIMITS_MHZ[1] * 1e6 * 1.1, 13, "-3 dB limits\n1.8 and 3.6 MHz",
+    gain_axis.text(BANDWIDTH_LIMITS_MHZ[1] * 1e6 * 1.1, 21, "-3 dB limits\n1.8 and 3.6 MHz",
                    fontsize=7, va="top", color="0.3")
-    gain_axis.set_ylim(-20, 16)
+    gain_axis.set_ylim(-20, 22)
     gain_axis.set_ylabel("Gain (dB)")
-    gain_axis.legend(fontsize=7, loc="lower left", title="corner, -3 dB", title_fontsize=7)
+    gain_axis.legend(fontsize=7, loc="lower left", title="corner, -3 dB at 12 and 18 dB",
+                     title_fontsize=7)
     phase_axis.set_ylabel("Phase (deg)")
     phase_axis.set_xlabel("Frequency (Hz)")
     phase_axis.set_xlim(1e4, 1e8)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
     label = one_netlist(folders.values())
-    gain_axis.set_title(f"Closed-loop differential gain, {label}, five corners", fontsize=9)
+    gain_axis.set_title(f"Closed-loop differential gain, 12 dB solid, 18 dB dashed, {label}",
+                        fontsize=9)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, Path(out) / "closed_loop.png", f"signoff sim ac, {label}, other blocks schematic")
 

@@ -2,8 +2,8 @@
 
 tsuga is the I-path IF amplifier of a low-IF GPS L1 receiver, a hard macro on IHP SG13G2 built
 from sg13_lv devices only. It is one fully differential inverting active-RC stage with a gain of
-4 (12 dB) and a first-order pole at 2.65 MHz, so the 2 MHz IF passes and the noise above it is
-rolled off. It swings 0.8 Vppd into the next stage and runs from 1.08 to 1.32 V over -40 to 85 C.
+4 (12 dB), or 8 (18 dB) with gain_hi high, and a first-order pole at 2.84 MHz, so the 2 MHz IF
+passes and the noise above it is rolled off. It swings 0.8 Vppd into the next stage and runs from 1.08 to 1.32 V over -40 to 85 C.
 A signed 5-bit current DAC on the op-amp's first stage cancels the input offset. In trim mode a
 StrongARM comparator reads the outputs while the tester holds the inputs at the common mode, and
 a successive-approximation controller finds the code, rounding with a half-step cell so that the
@@ -11,7 +11,7 @@ residual is half a step. The integrator's view (pins, operating conditions, char
 the corners, tester procedure and plots) is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
-              Rin 10k        Rf 4 x 10k || Cf 1.5p
+              Rin 10k        Rf 4 x 10k || Cf 1.4p
    inp ──Rs──/\/\──┬────────/\/\──────────┬──────────────── outp ──┬── next stage
                    │   ┌─────────────┐    │                         │  (10k to its own CM, 1p)
                    └──►│-  opamp   +o├────┘                         │
@@ -42,7 +42,8 @@ between the locked ones are in [doc/crossings.rst](doc/crossings.rst).
 | bias | spice/bias.sp | Mirror tree from ibias, tail reference, cascode bias current, DAC unit current |
 | trim_dac | spice/trim_dac.sp | Cells of 0.5, 1, 2, 4 and 8 units of 2 uA, each two steered halves, cascoded |
 | comparator | spice/comparator.sp | StrongARM latch with NMOS pair and NAND SR latch, no static current |
-| tsuga | spice/tsuga.sp | Top level: feedback network, VCM divider, kit standard cells to the logic, wire loads |
+| feedback | spice/feedback.sp | Rin, the switched Rin of the 18 dB mode with its transmission gate, Rf as four Rin units, Cf, the VCM divider |
+| tsuga | spice/tsuga.sp | Top level: kit standard cells to the logic and to the gain-step gates, wire loads |
 | sar_logic | spice/logic.sp | rtl/sar.sv in ngspice's d_cosim with Icarus, through XSPICE bridges |
 | sar | rtl/sar.sv | Sign-magnitude search with the rounding step, code hold, load, done and limit |
 
@@ -55,6 +56,7 @@ between the locked ones are in [doc/crossings.rst](doc/crossings.rst).
 | outp, outn | output | vdd/2 common mode, 0.8 Vppd | To the next stage, at most 1 pF and at least 10 kohm per side |
 | ibias | input | 10 uA into the macro | Bias reference |
 | trim_en | input | CMOS | 1 selects trim mode |
+| gain_hi | input | CMOS | 1 selects 18 dB (Rin halved), 0 selects 12 dB; static, low during the trim |
 | clk | input | CMOS, 1 MHz | Trim and load clock, idle low in normal mode |
 | rst_n | input | CMOS | Clears the code and the search; low at power-up |
 | done | output | CMOS | Trim finished or code loaded, code held |
@@ -141,6 +143,13 @@ Trim at 27 C:
 6. Store the code. In service, after power-up with rst_n low, put the stored code on
    code_in[4:0], raise code_load with trim_en low, and give one full clk pulse. The code is
    loaded on its falling edge, done rises and limit clears. No clk edge means no load.
+
+Keep gain_hi low from power-up through the trim. The code found in the 12 dB mode serves both
+modes, and gain_hi may change at any time outside a trim, after which the output settles within
+2 us. If trim_en is taken low before done rises, the search is abandoned. done and limit stay
+low, the half cell is switched off at once without a clk edge, and the DAC drives the partial
+code shown on code[4:0], which must not be stored. Raising trim_en again starts a new search of
+seven clk periods from the first edge.
 
 ## Running
 
