@@ -26,6 +26,8 @@ xdut inp inn outp outn outp outn ibias 0 0 gsel comp 0 0 0 0 0 0 0 0 0 0 vdd 0 t
 
 .control
 set num_threads=1
+* gear, because trapezoidal integration stalled on the ibias node during the ramp at ss, 1.32 V, -40 C
+option method=gear
 save v(outp) v(outn) v(vdd) i(vdd)
 
 * A case counts as settled only if its output ends within 50 mV of vdd/2 in common mode and

@@ -530,3 +530,9 @@ Reset values never checked
    unknown bits, so a SAR that came out of reset with done, limit and code 15 set passed both.
    Both now compare every output with its reset value while rst_n is held and after release, and
    the planted fault sar_reset_values.patch keeps that covered.
+
+Start-up bench stalled at a crossing
+   With ibias ramping and late added and the time step at 20 ns, the start-up transient stopped
+   with "timestep too small" on the ibias node during the supply ramp at ss, 1.32 V, -40 C, a
+   crossing outside the locked corners. The bench now integrates with gear, and all three cases
+   settle at every crossing within 1.42 us.
