@@ -23,10 +23,16 @@ SETTLE_VOCM_V = 1.0e-3
 
 def settle_time(time, value, start, window, tolerance):
     """Time from start until value last leaves final +- tolerance, where final is the mean of the
-    record's last window. A record that is still outside at its end settles at its end."""
+    record's last window. A record that is still outside at its end, or whose last window still
+    drifts by more than a quarter of the tolerance between its halves, settles at its end."""
     if time[-1] - start < 2 * window:
         raise ValueError(f"record ends {time[-1] - start:.3g} s after the step, needs {2 * window:.3g} s")
-    final = value[time >= time[-1] - window].mean()
+    last_window = time >= time[-1] - window
+    final = value[last_window].mean()
+    middle = time[-1] - window / 2
+    drift = value[last_window & (time >= middle)].mean() - value[last_window & (time < middle)].mean()
+    if abs(drift) > tolerance / 4:
+        return time[-1] - start, final
     outside = np.nonzero((time > start) & (np.abs(value - final) > tolerance))[0]
     if len(outside) == 0:
         return 0.0, final
@@ -37,6 +43,7 @@ def settle_time(time, value, start, window, tolerance):
     excess = abs(value[last] - final) - tolerance
     fall = excess - (abs(value[last + 1] - final) - tolerance)
     return time[last] - start + (time[last + 1] - time[last]) * excess / fall, final
+
 
 INPUTS = """
 * inputs held at the common mode, with an optional offset forced at the input
@@ -51,7 +58,7 @@ xdut inp inn outp outn ibias clk trim_en gstep rst_n code_load code_in0 code_in1
 # Seven clock periods: the SAR clears, takes the sign, decides four bits and rounds. Then the
 # code stays, and gain_hi steps to 18 dB at 9 us.
 TRIM = """
-vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 22n 0 0.3u 0 0.302u {vdd})
 vtrim trim_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 8u {vdd} 8.002u 0)
 vstep gstep 0 pwl(0 0 9u 0 9.002u {vdd})
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 7)
@@ -95,7 +102,7 @@ wrdata mode_vocm.txt vocm
 
 # The stored code goes in by one clk pulse with code_load high and trim_en low
 HOLD = """
-vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 22n 0 0.3u 0 0.302u {vdd})
 vtrim trim_en 0 0
 vstep gstep 0 0
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 1)
@@ -139,7 +146,7 @@ echo "out_held = $&held"
         time, vod = read_wrdata(setup.work / "mode_vod.txt")
         vocm_time, vocm = read_wrdata(setup.work / "mode_vocm.txt")
         vod_settle, vod_high = settle_time(time, vod, MODE_STEP_S, FINAL_WINDOW_S, SETTLE_VOD_V)
-        vocm_settle, _ = settle_time(vocm_time, vocm, MODE_STEP_S, FINAL_WINDOW_S, SETTLE_VOCM_V)
+        vocm_settle, vocm_high = settle_time(vocm_time, vocm, MODE_STEP_S, FINAL_WINDOW_S, SETTLE_VOCM_V)
     except (OSError, ValueError) as error:
         fail(f"mode step record: {error}")
 
@@ -148,6 +155,9 @@ echo "out_held = $&held"
     print(f"held_mv = {abs(held['out_held']) / GAIN * 1000:.4f}")
     print(f"trimmed_high_mv = {abs(vod_high) / GAIN_HIGH * 1000:.4f}")
     print(f"mode_settle_us = {max(vod_settle, vocm_settle) * 1e6:.4f}")
+    # the settling time compares the record with its own end, so a CMFB stuck away from vdd/2
+    # after the step shows only here
+    print(f"vocm_high_error_mv = {(vocm_high - threshold) * 1000:.3f}")
     print(f"code = {code}")
     print(f"done = {bits['done']}")
     print(f"limit = {bits['limit']}")

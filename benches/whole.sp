@@ -5,7 +5,7 @@
 .param gain_hi = 0
 
 * tester sequence: reset, trim with the inputs at the common mode, then a tone at 10 us
-vrst rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 22n 0 0.3u 0 0.302u {vdd})
 vtrim trim_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 9u {vdd} 9.002u 0)
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 8)
 vload code_load 0 0

@@ -536,3 +536,17 @@ Start-up bench stalled at a crossing
    with "timestep too small" on the ibias node during the supply ramp at ss, 1.32 V, -40 C, a
    crossing outside the locked corners. The bench now integrates with gear, and all three cases
    settle at every crossing within 1.42 us.
+
+Flip-flops left unknown by a reset held from time zero
+   The trim bench's untrimmed offset read 1.9 to 2.2 mV for two samples that had read 0.04 and
+   0.38 mV, while their codes and residuals were unchanged. Icarus in d_cosim sees only input
+   changes after time zero, so rst_n held low from time zero never clocked the asynchronous
+   reset, and until the first falling edge of clk the SAR drove its DAC outputs unknown, which
+   the bridge makes vdd/2. Before the half cell had its own clear, every steering line sat at
+   vdd/2 and the DAC stayed balanced, which hid it. The trim and whole benches now take rst_n
+   low 20 ns after time zero, which reaches every flip-flop, and the untrimmed offsets read as
+   before. The silicon's flip-flops clear on the level, so the tester procedure is unchanged.
+
+VCM cap resized with Cf
+   One edit that moved Cf to 30.4 um also caught the VCM divider's cap, which went from 20 to
+   30.4 um. It is back at 20 um.

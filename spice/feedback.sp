@@ -38,5 +38,5 @@ xcf2 vgp outn cap_cmim w=30.4u l=30.4u
 * CMFB reference, 6 uA, unloaded inside the macro
 xrv1 vdd vcm vss rppd w=0.5u l=192u b=0
 xrv2 vcm vss vss rppd w=0.5u l=192u b=0
-xcv vcm vss cap_cmim w=30.4u l=30.4u
+xcv vcm vss cap_cmim w=20u l=20u
 .ends feedback

@@ -2,7 +2,9 @@
 
 * The compiled design runs once in each ngspice process. A second analysis (an op before a tran,
 * or a reset) finds it spent and holds every output low, so a deck with this block runs one analysis.
-* Icarus sees only input changes after time zero, so rst_n must be low at time zero or fall later.
+* Icarus sees only input changes after time zero, so a reset held from time zero never reaches
+* the flip-flops and they stay unknown until their first clock edge. Benches take rst_n low
+* just after time zero instead.
 
 .subckt sar_logic clk rst_n trim_en code_load code_in0 code_in1 code_in2 code_in3 code_in4 comp
 + code0 code1 code2 code3 code4 done limit an0 an1 an2 an3 an4 bp0 bp1 bp2 bp3 bp4 vdd vss

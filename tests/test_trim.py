@@ -54,3 +54,20 @@ def test_short_record_fails():
     time = np.linspace(0, 2e-6, 201)
     with pytest.raises(ValueError):
         settle_time(time, np.zeros_like(time), STEP, WINDOW, 1e-3)
+
+
+def test_slow_tail_still_drifting_never_settles():
+    # 20 mV decaying with 10 us: inside 1 mV of its own end, but still moving
+    time = np.linspace(0, 5e-6, 5001)
+    value = np.where(time < STEP, 0.0, 20e-3 * np.exp(-(time - STEP) / 10e-6))
+    settle, _ = settle_time(time, value, STEP, WINDOW, 1e-3)
+    assert settle == pytest.approx(4e-6)
+
+
+def test_output_stuck_at_a_rail_reads_its_level():
+    # the common mode falls to 80 mV and stays: settled in time, and the final value shows it
+    time = np.linspace(0, 5e-6, 5001)
+    value = np.where(time < STEP, 0.544, np.maximum(0.08, 0.544 - (time - STEP) * 1.55e6))
+    settle, final = settle_time(time, value, STEP, WINDOW, 1e-3)
+    assert settle < 0.31e-6
+    assert final == pytest.approx(0.08, abs=1e-4)
