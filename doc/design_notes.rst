@@ -550,3 +550,9 @@ Flip-flops left unknown by a reset held from time zero
 VCM cap resized with Cf
    One edit that moved Cf to 30.4 um also caught the VCM divider's cap, which went from 20 to
    30.4 um. It is back at 20 um.
+
+Flow run in parallel by a parent make
+   Once the configurations ran side by side under ``make -j``, the flow bench failed in CI with
+   "No rule to make target 2_1_floorplan.sdc": the parent's -j reached the flow's own Makefile
+   through MAKEFLAGS, and that Makefile makes its .sdc files as a side effect of the .odb rules.
+   flow/run.sh now clears MAKEFLAGS before it starts the flow.

@@ -20,6 +20,10 @@ esac
 export FLOW_HOME
 export NUM_CORES=${NUM_CORES:-3}
 
+# The flow's Makefile is not safe in parallel (its .sdc files come out of the .odb rules), and a
+# parent make's -j reaches it through MAKEFLAGS, so it runs on its own settings
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Yosys's abc hangs on this machine when TMPDIR is long and TERM is unset or dumb
 export TMPDIR=/tmp
 
