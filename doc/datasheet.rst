@@ -125,10 +125,18 @@ node, so the 12 dB path has no switch in it.
      - 5 kΩ
      - For a weaker mixer output. The 12 dB trim code holds
 
+The gain is given from pin to pin. A source of 100 Ω per side takes about 0.09 dB of it in the
+12 dB mode and 0.17 to 0.19 dB in the 18 dB mode. Over the corners the input resistance is 8.9 to
+10.9 kΩ per side in the 12 dB mode and 4.6 to 5.6 kΩ in the 18 dB mode at 100 kHz. The gate's
+on-resistance is highest at ss, 1.08 V and -40 C with the input common mode high, where the
+18 dB gain reads 17.76 dB (slow_cold) against 18.01 dB at tt.
+
 gain_hi may change at any time outside a trim. After a change the output settles within 2 µs
 (mode_settle row). Keep gain_hi low from power-up through the trim: the trim reads the
 comparator in the 12 dB mode, and its code serves both modes, because an op-amp offset reaches
-the input as 5/4 of itself at 12 dB and 9/8 at 18 dB.
+the input as 5/4 of itself at 12 dB and 9/8 at 18 dB. An offset that arrives at the inputs from the mixer
+is a different case: it is amplified by 4 or 8 while the DAC's correction scales by 5 or 9, so a
+code trimmed with such an offset present leaves about a tenth of it in the 18 dB mode.
 
 Operating conditions
 --------------------

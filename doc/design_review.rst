@@ -295,3 +295,84 @@ covered yet.
        245 s), the configurations run side by side, and each new bench's CPU time is in the
        design notes.
      - The run time that .ci/run prints.
+
+Review of the gain step and the feedback block
+----------------------------------------------
+
+The gain step and the feedback block, as built, went to one reviewer who had no part in them
+and got the requirements and the changed plan. The reviewer worked cases through it with its own
+decks on the extracted op-amp core, at the locked corners and at ss, ff, sf and fs at -40 C with
+either set of passives. No case broke the circuit. The findings are about what the rows can see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The mode-change settling time compared the record with its own last microsecond, so a
+       common mode that fell from 544 to 80 mV in 300 ns and stayed there read 0.3 us and
+       passed, and a 20 mV differential tail with a 10 us time constant read 1.87 us.
+     - medium
+     - The trim bench prints the common mode of the last microsecond against vdd/2, and a
+       record whose last microsecond still drifts by more than a quarter of the tolerance
+       between its halves counts as unsettled.
+     - Row mode_vocm_error (within 50 mV of vdd/2) beside mode_settle, and tests/test_trim.py
+       with the stuck and the drifting record.
+   * - 27
+     - The 18 dB gain row ran only at the middle input common mode, 17.86 dB at slow_cold. With
+       the common mode 50 mV high it reads 17.76 dB there and 17.71 dB at ss, 1.08 V, -40 C
+       with bcs passives, where the gate is 706 to 733 ohm. Referred to the source EMF through
+       the 100 ohm per side the latter reads 17.52 dB.
+     - medium
+     - The 18 dB gain and bandwidth rows run at both input common-mode ends in CI. The datasheet
+       states the gain from pin to pin, with the source's share. The gate stays at 100/0.13 um,
+       because the pin-to-pin gain keeps 0.15 dB of room at that crossing.
+     - Rows gain_high_cm and bandwidth_high_cm at the five corners, and the ac crossings of both
+       modes at both common-mode ends in doc/crossings.rst.
+   * - 28
+     - Start-up in the 18 dB mode had no row, and the start-up deck stopped with "timestep too
+       small" on the ibias node at slow_cold in that mode and at the ss, 1.32 V, -40 C crossing
+       in the 12 dB mode.
+     - medium
+     - The start-up deck integrates with gear, and a start-up row runs in the 18 dB mode.
+     - Row startup_high at the five corners, and the start-up crossings.
+   * - 29
+     - The mode step runs only in the 27 C trim transient, so it is never seen at -40 C, where
+       the gate is weakest, and the held-code runs at -40 and 85 C and the forced-offset trims
+       repeat a step that no row reads.
+     - low
+     - None in CI. The reviewer's own step in both directions at each corner's temperature,
+       input common mode at either end, gave at most 6.7 mV of common-mode and 12 uV of
+       differential glitch, back within 1 mV in 12 ns. Moving the step into the held-code run
+       costs the same CPU and is left for later.
+     - The reviewer's runs, recorded here.
+   * - 30
+     - With 7.6 mV forced at the input, the 18 dB mode keeps 0.66 mV after a 12 dB trim,
+       because an offset ahead of the amplifier scales by 8 while the DAC's share scales by
+       9/8 of 4.
+     - low
+     - No row reads trimmed_high_mv from the forced-offset benches. The datasheet says that an
+       offset at the inputs is trimmed only for the mode it was trimmed in.
+     - Row offset_trimmed_high, which reads only the mismatch samples.
+   * - 31
+     - The 18 dB input resistance is 4.64 to 5.63 kohm per side at 100 kHz over the corners,
+       not 5 kohm.
+     - low
+     - The datasheet gives the range.
+     - The reviewer's ac runs of the input current.
+   * - 32
+     - The 18 dB bandwidth at slow_hot with the input common mode 50 mV low keeps about 130 fF
+       of summing-node-to-output coupling before it reaches 1.8 MHz.
+     - low
+     - The drawn feedback block must keep that coupling under 100 fF.
+     - Row bandwidth_high_cm on the extracted feedback block, once it is drawn.
+   * - 33
+     - The plan gave the VCM divider a 20 um cap, and the netlist had 30.4 um from an edit of Cf.
+     - low
+     - Back at 20 um.
+     - None needed.
