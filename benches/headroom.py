@@ -59,16 +59,17 @@ def subckt_devices(text, name=SUBCKT):
     return [device[:3] for device in subckt_mos(text, name)]
 
 
-def subckt_mos(text, name=SUBCKT):
-    """(instance, model, nets, parameters) of every MOS in the named subcircuit."""
-    body, depth, found = [], 0, False
+def subckt_body(text, name=SUBCKT):
+    """Ports and element lines of the named subcircuit, with blanks around = removed and any
+    nested subcircuit left out."""
+    ports, body, depth = None, [], 0
     for line in logical_lines(text):
-        words = line.split()
+        words = re.sub(r"\s*=\s*", "=", line).split()
         if words[0] == ".subckt":
             if depth == 0 and len(words) > 1 and words[1] == name:
-                if found:
+                if ports is not None:
                     raise NetlistError(f"subcircuit {name} is defined twice")
-                found, depth = True, 1
+                ports, depth = [word for word in words[2:] if "=" not in word], 1
             elif depth:
                 depth += 1
             continue
@@ -76,17 +77,22 @@ def subckt_mos(text, name=SUBCKT):
             depth -= 1
             continue
         if depth == 1:
-            body.append(line)
-    if not found:
+            body.append(" ".join(words))
+    if ports is None:
         raise NetlistError(f"no subcircuit {name}")
     if depth:
         raise NetlistError(f"subcircuit {name} has no .ends")
+    return ports, body
 
+
+def subckt_mos(text, name=SUBCKT):
+    """(instance, model, nets, parameters) of every MOS in the named subcircuit."""
+    _, body = subckt_body(text, name)
     devices = []
     for line in body:
         if line[0] not in "xm":
             continue
-        words = re.sub(r"\s*=\s*", "=", line).split()
+        words = line.split()
         positional = [word for word in words[1:] if "=" not in word]
         if not positional or positional[-1] not in MOS:
             continue

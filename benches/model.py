@@ -12,7 +12,7 @@ import numpy as np
 
 import harmonics
 from cosim import ROOT, Amplifier, amplifier, fail, figures, need, run_deck
-from headroom import NetlistError, logical_lines, subckt_mos
+from headroom import NetlistError, subckt_body, subckt_mos
 
 sys.path.insert(0, str(ROOT / "model"))
 import tsuga_model as model  # noqa: E402
@@ -122,26 +122,8 @@ HALVES = {"p": Half("inp", "vgn", "outp"), "n": Half("inn", "vgp", "outn")}
 def subckt_elements(text, name):
     """Ports and elements of the named subcircuit: instances, with the model as their last
     word before the parameters, and plain resistors and capacitors."""
-    ports, body, depth = None, [], 0
-    for line in logical_lines(text):
-        words = re.sub(r"\s*=\s*", "=", line).split()
-        if words[0] == ".subckt":
-            if depth == 0 and len(words) > 1 and words[1] == name:
-                if ports is not None:
-                    raise NetlistError(f"subcircuit {name} is defined twice")
-                ports, depth = [word for word in words[2:] if "=" not in word], 1
-            elif depth:
-                depth += 1
-            continue
-        if words[0] == ".ends" and depth:
-            depth -= 1
-            continue
-        if depth == 1:
-            body.append(words)
-    if ports is None:
-        raise NetlistError(f"no subcircuit {name}")
-    if depth:
-        raise NetlistError(f"subcircuit {name} has no .ends")
+    ports, lines = subckt_body(text, name)
+    body = [line.split() for line in lines]
 
     elements = []
     for words in body:
