@@ -237,45 +237,45 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - 100 kHz
      - 11.99
      - 12.01
-     - 12.01
+     - 12.02
      - dB
      - 11.5 to 12.5
      - extracted, make test
    * - -3 dB bandwidth
      -
-     - 2.00
-     - 2.48
-     - 3.03
+     - 2.14
+     - 2.66
+     - 3.24
      - MHz
      - 1.8 to 3.6
      - extracted, make test
    * - Differential phase margin
      - next stage as load
-     - 76.0
-     - 80.3
-     - 86.1
+     - 77.4
+     - 81.5
+     - 86.9
      - deg
      - ≥ 55
      - extracted, make test
    * - Common-mode loop phase margin
      -
-     - 58.8
-     - 62.7
-     - 66.2
+     - 59.4
+     - 63.1
+     - 66.6
      - deg
      - ≥ 45
      - extracted, make test
    * - HD3
      - 1 MHz, 0.8 Vppd out
-     - -90.9
-     - -90.9
-     - -86.1
+     - -90.6
+     - -90.6
+     - -85.8
      - dBc
      - ≤ -60 (stretch -66)
      - extracted, make test
    * - Input-referred noise
      - 0.1 to 2.5 MHz
-     - 30.6
+     - 30.5
      - 33.3
      - 38.9
      - µVrms
@@ -283,9 +283,9 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - extracted, make test
    * - Output noise, as the comparator sees it
      - 1 kHz to 1 GHz
-     - 184
-     - 214
-     - 243
+     - 188
+     - 219
+     - 248
      - µVrms
      - reported
      - extracted, make test
@@ -300,32 +300,32 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
    * - Output common mode settled
      - after a 1 µs supply ramp
      - 1.08
-     - 1.12
+     - 1.11
      - 1.30
      - µs
      - ≤ 10
      - extracted, make test
    * - Input offset before trim
      - 27 C, tt, slow_cold, fast_hot, skew_hot
-     - 0.06
+     - 0.03
      -
-     - 1.35
+     - 1.32
      - mV
      - reported
      - extracted, make test
    * - Input offset after trim
      - 27 C, tt, slow_cold, fast_hot, skew_hot
-     - 0.006
+     - 0.005
      -
-     - 0.65
+     - 0.61
      - mV
      - ≤ 2
      - extracted, make test
    * - Input offset with the code held
      - trimmed at 27 C, read at -40 and 85 C, tt
-     - 0.005
+     - 0.003
      -
-     - 0.81
+     - 0.66
      - mV
      - ≤ 3 (stretch)
      - extracted, make test
@@ -339,9 +339,9 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - extracted, make test
    * - Gain after the circuit's own trim
      - 100 kHz tone, 5.3 mV input offset
-     - 11.98
+     - 11.99
      - 12.01
-     - 12.01
+     - 12.02
      - dB
      - 11.5 to 12.5
      - extracted, make test
@@ -357,7 +357,7 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - tt, 10 samples
      -
      -
-     - 0.093
+     - 0.090
      - LSB
      - ≤ 0.25
      - schematic, make test
@@ -371,9 +371,9 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - schematic, make test
    * - Dynamic range
      - 0.8 Vppd sine over the output noise from 0.1 to 2.5 MHz
-     - 66.6
-     - 67.5
-     - 68.6
+     - 66.4
+     - 67.4
+     - 68.4
      - dB
      - reported
      - model, make test
@@ -389,7 +389,7 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - 10,000 draws at the corner's temperature
      -
      - 1.10
-     - 1.19
+     - 1.25
      - mV
      - reported
      - model, make test
@@ -403,42 +403,166 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - model, make test
    * - HD3
      - 1 MHz, 0.8 Vppd out, cubic fitted at 0.4 and 0.6 Vppd
-     - -91.3
-     - -91.2
-     - -86.5
+     - -90.9
+     - -90.9
+     - -86.3
      - dBc
      - ≤ -60
      - model, make test
    * - -3 dB bandwidth
      -
-     - 1.97
-     - 2.44
-     - 2.96
+     - 2.12
+     - 2.64
+     - 3.21
      - MHz
      - 1.8 to 3.6
      - model, make test
    * - Model against transistors
      - gain at 1 MHz, 0.2 Vppd tone in
-     - 0.018
-     - 0.022
-     - 0.030
+     - 0.007
+     - 0.009
+     - 0.013
      - dB
      - ≤ 0.3
      - model and extracted, make test
+   * - Model against transistors
+     - closed-loop ac at 2.5 MHz
+     - 0.031
+     - 0.034
+     - 0.041
+     - dB
+     - ≤ 0.1
+     - model and extracted, make test
 
 The closed-loop pole is set by Rf and Cf (40 kΩ and 1.4 pF, 2.84 MHz with typical passives).
-The -3 dB bandwidth follows the rppd and cmim corners, from 2.00 MHz with slow passives to
-3.03 MHz with fast ones, and at tt the op-amp's finite gain-bandwidth puts it at 2.48 MHz.
+The -3 dB bandwidth follows the rppd and cmim corners, from 2.14 MHz with slow passives to
+3.24 MHz with fast ones, and at tt the op-amp's finite gain-bandwidth puts it at 2.66 MHz.
 The output noise is printed by the noise bench beside its row (figure out_wideband_uvrms), and
-the trim DAC and comparator figures come from their own benches, which hold those blocks as
-schematics without the op-amp.
+the trim DAC and comparator figures come from their own benches. The trim DAC bench holds its
+outputs at the first-stage node voltage of the amplifier at its corner, and the comparator bench
+drives the comparator alone.
+
+In the 18 dB mode (gain_hi high) the rows below hold at the same five corners, from the same
+run. The gain and bandwidth rows also run with the input common mode 50 mV low and high,
+because the gain-step gate is weakest with it high. The offset and settling rows are read in the
+trim runs, where gain_hi rises 1 µs after trim_en falls with the 12 dB code held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 8 8 8 7 12 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Netlist, run
+   * - Passband gain
+     - 100 kHz, input common mode vdd/2 and ± 50 mV
+     - 17.76
+     - 18.01
+     - 18.01
+     - dB
+     - 17.56 to 18.56
+     - extracted, make test
+   * - -3 dB bandwidth
+     - same three common modes
+     - 1.93
+     - 2.44
+     - 2.97
+     - MHz
+     - 1.8 to 3.6
+     - extracted, make test
+   * - Differential phase margin
+     - next stage as load
+     - 84.9
+     - 88.0
+     - 92.3
+     - deg
+     - ≥ 55
+     - extracted, make test
+   * - Common-mode loop phase margin
+     -
+     - 59.7
+     - 63.2
+     - 66.5
+     - deg
+     - ≥ 45
+     - extracted, make test
+   * - HD3
+     - 1 MHz, 0.8 Vppd out
+     - -86.5
+     - -86.5
+     - -81.7
+     - dBc
+     - ≤ -60
+     - extracted, make test
+   * - Input-referred noise
+     - 0.1 to 2.5 MHz
+     - 21.7
+     - 23.5
+     - 27.6
+     - µVrms
+     - ≤ 50
+     - extracted, make test
+   * - Output noise, as the comparator sees it
+     - 1 kHz to 1 GHz
+     - 230
+     - 271
+     - 307
+     - µVrms
+     - reported
+     - extracted, make test
+   * - Input offset with the 12 dB code
+     - 27 C, tt, slow_cold, fast_hot, skew_hot
+     - 0.005
+     -
+     - 0.54
+     - mV
+     - ≤ 2
+     - extracted, make test
+   * - Settling after gain_hi rises
+     - to 1 mV differential and common mode, 27 C
+     - 0
+     -
+     - 0.06
+     - µs
+     - ≤ 2
+     - extracted, make test
+   * - Output common mode after gain_hi rises
+     - from vdd/2, 27 C
+     - 0.7
+     -
+     - 9.7
+     - mV
+     - ± 50
+     - extracted, make test
+   * - Output common mode settled
+     - after a 1 µs supply ramp
+     - 1.08
+     - 1.11
+     - 1.30
+     - µs
+     - ≤ 10
+     - extracted, make test
+   * - Dynamic range
+     - 0.8 Vppd sine over the output noise from 0.1 to 2.5 MHz
+     - 63.5
+     - 64.5
+     - 65.6
+     - dB
+     - reported
+     - model, make test
 
 Trim logic
 ----------
 
 The SAR controller (rtl/sar.sv) is built from the kit's standard cells by the OpenROAD flow,
 which gives the figures below. Its behaviour is checked by a self-checking bench and a reset
-test in Icarus, which report 0 failures and 0 outputs unknown after reset (``make test``).
+test in Icarus, which report 0 failures, 0 outputs unknown and 0 outputs off their reset value
+while rst_n is held and after it (``make test``).
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +573,7 @@ test in Icarus, which report 0 failures and 0 outputs unknown after reset (``mak
      - Unit
      - Run
    * - Standard cells, without fill
-     - 198
+     - 190
      -
      - flow bench, make test
    * - Core area
@@ -457,11 +581,11 @@ test in Icarus, which report 0 failures and 0 outputs unknown after reset (``mak
      - µm²
      - flow bench, make test
    * - Worst slack, slow Liberty, 5% derate (hold)
-     - 0.381
+     - 0.375
      - ns
      - flow bench, make test
    * - Worst slack, fast Liberty, 5% derate (hold)
-     - 0.130
+     - 0.129
      - ns
      - flow bench, make test
    * - Violations after detailed routing

@@ -66,67 +66,90 @@ between the locked ones are in [doc/crossings.rst](doc/crossings.rst).
 
 ## Results
 
-The binding rows come from the drawn op-amp core as extracted by signoff (capacitance only),
-with the bias, trim DAC, comparator, feedback network and logic cells as schematics, simulated
-in ngspice 45 with the kit's models at the five locked corners: tt (1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_hot (ff, 1.32 V,
-85 C, bcs) and skew_hot (fs, 1.08 V, 85 C, bcs). The extracted figures were made by `make test`,
-which runs `signoff run` on signoff/tsuga.toml and signoff/opamp.toml. The schematic figures
-were made by `signoff sim signoff/tsuga.toml` on the same benches with `--schematic`. For each
-netlist the table gives the worst corner of the row and the range over the corners. The offset
-rows draw 10 mismatch samples at each of their corners, and the extraction draws mismatch
-finger by finger, so the two netlists see different samples there.
+Every figure below comes from one clean-clone run of `.ci/run` (`make test`, which runs
+`signoff run` on signoff/tsuga.toml and signoff/opamp.toml), simulated in ngspice 45 with the
+kit's models at the five locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_hot (ff, 1.32 V, 85 C, bcs) and skew_hot (fs,
+1.08 V, 85 C, bcs). The op-amp core is its extraction (capacitance only) from the drawn layout.
+The feedback network, bias, trim DAC, comparator and logic cells are schematics with estimated
+wire loads. signoff's table labels every row "met on the schematic" because those blocks are
+schematics, although the core in every run is the extracted one. The offset rows draw 10
+mismatch samples at each of their corners. Both configurations ended in SIGNOFF PASS, and the
+run took 1441 s on 8 cores.
 
-| Row | Limit | Schematic, worst | Schematic, range | Extracted, worst | Extracted, range |
-|---|---|---|---|---|---|
-| Passband gain at 100 kHz | 11.5 to 12.5 dB | 11.99 dB (fast_hot) | 11.99 to 12.01 dB | 11.99 dB (fast_hot) | 11.99 to 12.01 dB |
-| -3 dB bandwidth | 1.8 to 3.6 MHz | 2.00 MHz (slow_hot) | 2.00 to 3.02 MHz | 2.00 MHz (slow_hot) | 2.00 to 3.03 MHz |
-| Differential phase margin | at least 55 deg | 78.7 deg (fast_hot) | 78.7 to 88.9 deg | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
-| Same row in signoff/opamp.toml | at least 55 deg | | | 76.0 deg (fast_hot) | 76.0 to 86.1 deg |
-| CMFB phase margin | at least 45 deg | 60.5 deg (skew_hot) | 60.5 to 67.7 deg | 58.8 deg (skew_hot) | 58.8 to 66.2 deg |
-| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc (stretch -66) | -86.4 dBc (skew_hot) | -91.2 to -86.4 dBc | -86.1 dBc (skew_hot) | -90.9 to -86.1 dBc |
-| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 38.9 uVrms (slow_hot) | 30.6 to 38.9 uVrms | 38.9 uVrms (slow_hot) | 30.6 to 38.9 uVrms |
-| Offset after trim at 27 C, 10 samples at each of tt, slow_cold, fast_hot, skew_hot | at most 2 mV | 0.69 mV (fast_hot) | 0.002 to 0.69 mV | 0.65 mV (slow_cold) | 0.006 to 0.65 mV |
-| Offset before trim at 27 C (reported) | none | 1.14 mV (slow_cold) | 0.01 to 1.14 mV | 1.35 mV (slow_cold) | 0.06 to 1.35 mV |
-| Offset at -40 and 85 C, code held from 27 C (stretch) | at most 3 mV | 0.70 mV (85 C) | 0.002 to 0.70 mV | 0.81 mV (85 C) | 0.005 to 0.81 mV |
-| Supply current, tt | at most 1.6 mA | 1.107 mA | | 1.107 mA | |
-| Output common mode settled after a 1 us supply ramp | at most 10 us | 1.31 us (slow_hot) | 1.09 to 1.31 us | 1.30 us (slow_hot) | 1.08 to 1.30 us |
-| Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB | 11.98 dB (fast_hot) | 11.98 to 12.01 dB |
-| SAR bench failures, outputs unknown after reset | 0, 0 | | | 0, 0 (Icarus, no corner) | |
+The 12 dB mode (gain_hi low), the specification's rows:
 
-The project's own rows, from the same runs on the extracted core:
+| Row | Limit | Worst (corner) | Range |
+|---|---|---|---|
+| Passband gain at 100 kHz | 11.5 to 12.5 dB | 11.99 dB (fast_hot) | 11.99 to 12.02 dB |
+| -3 dB bandwidth | 1.8 to 3.6 MHz | 2.14 MHz (slow_hot) | 2.14 to 3.24 MHz |
+| Differential phase margin | at least 55 deg | 77.4 deg (fast_hot) | 77.4 to 86.9 deg |
+| Same row in signoff/opamp.toml | at least 55 deg | met at the five corners | |
+| CMFB phase margin | at least 45 deg | 59.4 deg (skew_hot) | 59.4 to 66.6 deg |
+| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc (stretch -66) | -85.8 dBc (skew_hot) | -90.6 to -85.8 dBc |
+| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 38.9 uVrms (slow_hot) | 30.5 to 38.9 uVrms |
+| Offset after trim at 27 C, 10 samples at each of tt, slow_cold, fast_hot, skew_hot | at most 2 mV | 0.61 mV (slow_cold) | 0.005 to 0.61 mV |
+| Offset before trim at 27 C (reported) | none | 1.32 mV (slow_cold) | 0.03 to 1.32 mV |
+| Offset at -40 and 85 C, code held from 27 C (stretch) | at most 3 mV | 0.66 mV (85 C) | 0.003 to 0.66 mV |
+| Supply current, tt | at most 1.6 mA | 1.107 mA | |
+| Output common mode settled after a 1 us supply ramp | at most 10 us | 1.30 us (slow_hot) | 1.08 to 1.30 us |
+| Whole circuit after its own trim, gain of a 100 kHz tone | 11.5 to 12.5 dB | 11.99 dB (fast_hot) | 11.99 to 12.02 dB |
+| SAR bench failures, outputs unknown after reset | 0, 0 | 0, 0 (Icarus, no corner) | |
+
+The 18 dB mode (gain_hi high), the project's rows at the five corners:
+
+| Row | Limit | Worst (corner) | Range |
+|---|---|---|---|
+| Passband gain at 100 kHz, input common mode at vdd/2 and at vdd/2 -/+ 50 mV | 17.56 to 18.56 dB | 17.76 dB (slow_cold, +50 mV) | 17.76 to 18.01 dB |
+| -3 dB bandwidth, same three common modes | 1.8 to 3.6 MHz | 1.93 MHz (slow_hot, -50 mV) | 1.93 to 2.97 MHz |
+| Differential phase margin | at least 55 deg | 84.9 deg (fast_hot) | 84.9 to 92.3 deg |
+| CMFB phase margin | at least 45 deg | 59.7 deg (skew_hot) | 59.7 to 66.5 deg |
+| HD3 at 1 MHz, 0.8 Vppd | at most -60 dBc | -81.7 dBc (skew_hot) | -86.5 to -81.7 dBc |
+| Input noise, 0.1 to 2.5 MHz | at most 50 uVrms | 27.6 uVrms (slow_hot) | 21.7 to 27.6 uVrms |
+| Offset with the 12 dB code, 27 C, 40 samples of the trim runs | at most 2 mV | 0.54 mV (slow_cold) | 0.005 to 0.54 mV |
+| Settling after gain_hi rises, 1 mV differential and common mode | at most 2 us | 0.06 us (slow_cold) | 0 to 0.06 us |
+| Output common mode after the step, from vdd/2 | +-50 mV | 9.7 mV (slow_cold) | 0.7 to 9.7 mV |
+| Output common mode settled after the supply ramp | at most 10 us | 1.30 us (slow_hot) | 1.08 to 1.30 us |
+
+The project's own rows in the 12 dB mode, from the same run:
 
 | Row | Limit | Worst (corner) |
 |---|---|---|
 | Tail above saturation, input common mode at vdd/2 - 50 mV | at least 70 mV | 78.1 mV (slow_cold) |
 | Pair, cascode and first-stage load above saturation, both input common-mode ends, zero signal and the peak of a 0.8 Vppd tone | at least 20 mV each | 26.4, 24.5 and 46.3 mV (skew_hot, skew_hot, fast_hot) |
-| Offset left after the whole circuit's own trim of 5.3 mV | +-2 mV | 0.48 mV (slow_hot), codes -5 and -6 |
+| Start-up with ibias ramping with the supply, and with ibias 5 us late | at most 10 us each | 1.42 and 0.87 us (slow_hot) |
+| Offset left after the whole circuit's own trim of 5.3 mV | +-2 mV | 0.48 mV (slow_hot) |
 | 7.6 mV forced at the input | code -7 to -9, at most 2 mV left | codes -7 and -8, 0.44 mV (slow_cold) |
 | 16 mV forced at the input | code -15, limit set | code -15, limit set at every corner |
-| DAC DNL over 10 mismatch samples, tt | at most 0.25 LSB | 0.093 LSB |
-| DAC common-mode current change over all codes | at most 0.1 uA | 0.00006 uA (fast_hot) |
-| Comparator decisions at +-0.25 mV, idle current | 0 wrong, at most 100 nA | 0 wrong, 27 nA (fast_hot) |
+| DAC DNL over 10 mismatch samples, tt, outputs at the first-stage node | at most 0.25 LSB | 0.090 LSB |
+| DAC common-mode current change over all codes | at most 0.1 uA | 0.000002 uA (skew_hot) |
+| Comparator decisions at +-0.25 mV, idle current | 0 wrong, at most 100 nA | 0 wrong, 26.8 nA (fast_hot) |
+| SAR outputs off their reset value while rst_n is held and after it | 0 | 0 (Icarus) |
 | Own LU.b and wide-metal spacing script on the drawn core (layout/rules.py) | 0 violations | 0 in each of the five counts |
 
 The model bench (benches/model.py with model/tsuga_model.py) takes its parameters from its own
-runs of the extracted core at each corner and is compared with a separate 1 MHz transient of the
-transistors. The flow bench takes rtl/sar.sv through the stock OpenROAD flow. Their rows came
-from `signoff sim signoff/tsuga.toml model` and `signoff sim signoff/tsuga.toml flow`, and
-`make test` gave the same figures:
+runs of the extracted core, the feedback block's netlist and the comparator's deck at each
+corner, and is compared with a separate 1 MHz transient and a closed-loop ac of the
+transistors. The trim step comes from its own short bench (model_step). The flow bench takes
+rtl/sar.sv through the stock OpenROAD flow. Figures from the same run:
 
 | Row | Limit | Result | From |
 |---|---|---|---|
-| Model against transistors, gain at 1 MHz | at most 0.3 dB | 0.018 to 0.030 dB (worst slow_hot) | model against the extracted core |
-| Dynamic range, 0.8 Vppd over the noise from 0.1 to 2.5 MHz (reported) | none | 66.6 to 68.6 dB | model |
+| Model against transistors, gain at 1 MHz | at most 0.3 dB | 0.007 to 0.013 dB (worst slow_hot) | model against the extracted core |
+| Model against the transistors' closed-loop ac at 2.5 MHz | at most 0.1 dB | 0.031 to 0.041 dB (worst slow_hot) | model against the extracted core |
+| Dynamic range, 0.8 Vppd over the noise from 0.1 to 2.5 MHz (reported) | none | 66.4 to 68.4 dB at 12 dB, 63.5 to 65.6 dB at 18 dB | model |
 | Trim yield, trimmed offset at most 2 mV, 10,000 draws (reported) | none | 100% at every corner | model |
-| Model HD3 at 0.8 Vppd, project row | at most -60 dBc | -86.5 dBc (skew_hot) | model |
-| Model -3 dB bandwidth, project row | 1.8 to 3.6 MHz | 1.97 to 2.96 MHz | model |
-| Model trim step at the input, project row | 0.7 to 1.4 mV | 0.86 to 1.15 mV | model |
-| SAR worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.381 and 0.130 ns (hold) | routed SAR, OpenROAD |
-| SAR routing violations after detailed routing | 0 | 0 (198 cells, 4,318 um2 core) | routed SAR, OpenROAD |
+| Untrimmed offset sigma, and draws that end at the limit | at most 2 mV, at most 0.27% | 0.57 to 0.59 mV, 0% | model |
+| Model HD3 at 0.8 Vppd | at most -60 dBc | -86.3 dBc (skew_hot) | model |
+| Model -3 dB bandwidth | 1.8 to 3.6 MHz | 2.12 to 3.21 MHz | model |
+| Model trim step at the input | 0.7 to 1.4 mV | 0.86 to 1.15 mV | model |
+| SAR worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.375 and 0.129 ns (hold) | routed SAR, OpenROAD |
+| SAR routing violations after detailed routing | 0 | 0 (190 cells, 4,318 um2 core) | routed SAR, OpenROAD |
 
 The drawn core passes signoff's DRC and LVS with no violation (density and antenna rules are not
 run by signoff on this cell), and has an area of 27,752 um2 and 2,104 fF of wiring capacitance.
+The feedback network, bias, trim DAC and comparator are not drawn yet; their own limits files
+are in signoff/ and no configuration includes them so far.
 [signoff/pending](signoff/pending) lists what is still open, and is empty.
 
 ## Tester procedure
@@ -161,9 +184,9 @@ failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds the logic and the layout, installs the Python packages in build/venv, runs the unit tests and `signoff run` whole on each configuration in signoff/ (tsuga and opamp). This is what CI runs. |
+| `make test` | Builds the logic and the layout, installs the Python packages in build/venv, runs the unit tests and `signoff run` whole on each configuration in signoff/ (tsuga and opamp), side by side. This is what CI runs. |
 | `make layout` | Draws the op-amp core into build/layout/opamp.gds with KLayout. `make layout-png` redraws doc/opamp_layout.png from it. |
-| `make crossings` | Each block's shortest bench at the crossings between the locked corners, outside CI (results in doc/crossings.rst). |
+| `make crossings` | Each block's shortest bench at the crossings between the locked corners, in both gain modes, outside CI (results in doc/crossings.rst). |
 | `make sim-whole` | The main job: at tt, the whole circuit with 5.3 mV of offset at its input trims itself and amplifies a 100 kHz tone, and prints the code, the residual offset and the gain. |
 | `make opamp-hd3` | The op-amp's own HD3 and HD2, open loop at 1 MHz and 0.8 Vppd on a settled record, at the five corners (results in the design notes). |
 | `make trim-limit` | The trim with 16 mV forced at the input, at tt, which must end at code -15 with limit set. |
