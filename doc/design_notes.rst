@@ -173,71 +173,85 @@ as extracted) and takes every parameter from those runs. Nothing passes in from 
 ============================== ====================================================================
 Run                            Parameters taken
 ============================== ====================================================================
+netlist                        Rin, the switched Rin with its gate, Rf and Cf of the feedback
+                               block and every capacitor on the summing node, each found by its
+                               nets, then measured as copies at the corner
 .op                            gm and Id of every finger of the input pair and the first-stage
-                               loads, and of one DAC unit element
+                               loads, and of one DAC unit element; the pair's gate capacitance
 .op at codes +8 and -8         trim step at the input, from the 8-unit cell in both directions
-.ac, 1 kHz to 1 GHz            loaded op-amp gain A = vod / (vgp - vgn) inside the closed loop,
-                               one rppd unit at vdd/2 +- 10 mV, the cmim of Cf, the summing-node
-                               wire load
+                               (also run alone as the model_step bench)
+.ac, 1 kHz to 1 GHz            loaded op-amp gain A = vod / (vgp - vgn) inside the closed loop
+.ac at 2.5 MHz                 the transistors' own closed-loop gain, against the model's
+comparator deck                the comparator bench's deck: both latch gains and its noise estimate
 .noise                         input-referred density (1 kHz to 10 MHz) and the output noise
                                from 1 kHz to 1 GHz that the comparator sees
 two transients at 1 MHz        HD3 at 0.4 and 0.6 Vppd out
 ============================== ====================================================================
 
 The closed loop is one half of the inverting stage, vout / vin = -Yin / (Yf + (Yin + Yf +
-Ynode) / A), with Yin = 1/Rin, Yf = 1/Rf + sCf and Rf equal to four Rin units. A(s) is a
+Ynode) / A), with Yin = 1/Rin (or Rin in parallel with the switched unit and its gate in the
+18 dB mode), Yf = 1/Rf + sCf, and Ynode the summing node's capacitance. That node carries the
+pair's gates (0.74 pF at tt), the gain-step gates (0.11 pF off, 0.35 pF on) and the wire and
+extracted capacitance (0.09 pF), 0.94 pF in all at tt and 1.19 pF in the 18 dB mode. A(s) is a
 two-pole fit: the gain at 1 kHz, the first pole where the gain is 3 dB down and the second
 from the phase at unity gain. At tt the fit gives 64.5 dB, 114 MHz of gain-bandwidth and a
-second pole at 174 MHz. The offset is Pelgrom's law on each device's area with the kit's
+second pole at 179 MHz. The offset is Pelgrom's law on each device's area with the kit's
 coefficients (one-device sigmas of 3.9 mV um and 0.5% um for the lv NMOS, 2.2 mV um and
 0.33% um for the lv PMOS), so that a pair gives dVT + (dbeta/beta) Id/gm and the loads add
-their error times gm_load / gm_pair. The op-amp's offset reaches the input times
-(Rin + Rf) / Rf. We leave out the cascodes, whose error is divided by their own gain, the
-second stage, divided by the first stage's gain, the CMFB, which acts on both sides alike, and
-the resistors, which make no offset while the input and output common modes are equal.
+their error times gm_load / gm_pair. The op-amp's offset reaches the input times the noise gain
+over the gain, 5/4 or 9/8. We leave out the cascodes, whose error is divided by their own
+gain, the second stage, divided by the first stage's gain, the CMFB, which acts on both sides
+alike, and the resistors, which make no offset while the input and output common modes are
+equal.
 
 The trim draws every DAC element (sigma from its area at the element's own gm/Id) and runs the
 SAR's search exactly as rtl/sar.sv does it, with the sign, four bits and the rounding step
 against the half cell. Each decision sees the comparator's offset divided by the closed-loop
-gain and a fresh draw of decision noise. The comparator's offset comes from its input pair
-and from its latch NMOS divided by 8, the integration gain ahead of the latch that the
-comparator's own runs gave (7 to 9). The decision noise is the wideband output noise of the
-.noise run together with the comparator's own 0.18 mVrms, both divided by the gain. The
-comparator's figure is the estimate described above, because ngspice cannot analyse the noise
-of a clocked circuit. 10,000 draws with seed 1 give trim_yield_pct, the share whose trimmed
-offset is at most 2 mV.
+gain and a fresh draw of decision noise. The comparator's offset comes from its input pair and
+from both latch pairs, each divided by its own integration gain. The comparator deck finds
+those gains by shifting one latch device's threshold by 1 mV: 6.5 to 10.8 for the NMOS pair and
+9.2 to 64 for the PMOS pair over the corners. Reading the latch differential at the moment each
+latch device turns on gave 5.1 and 3.2 at tt instead, because kickback rings on the latch nodes
+in the first nanosecond. The decision noise is the wideband output noise of the .noise run
+together with the comparator's own estimate (138 to 226 uVrms, its pair's white noise up to the
+latch's turn-on plus the drains' reset noise), both divided by the gain. That estimate stands in
+because ngspice cannot analyse the noise of a clocked circuit. 10,000 draws with seed 1 give
+trim_yield_pct, the share whose trimmed offset is at most 2 mV.
 
 The cubic is y = a1 x + a3 x^3, for which HD3 = (a3 / 4 a1^3) A^2 at the output amplitude A.
 The bench fits a3 / 4 a1^3 to the two transients and also prints the slope of HD3 against
 amplitude, which is 2.04 to 2.07 dB per dB at the five corners, so the cubic holds. The noise
-is white plus flicker, fitted in power to the input-referred density. Dynamic range is a
-0.8 Vppd sine (283 mVrms) at the output over the output noise from 0.1 to 2.5 MHz, the input
-density shaped by the closed-loop response.
+is white plus flicker, fitted in power to the input-referred density, and split into the
+resistors' thermal part and the op-amp's own part, so that either gain mode can be rebuilt from
+one run. Dynamic range is a 0.8 Vppd sine (283 mVrms) at the output over the output noise from
+0.1 to 2.5 MHz, the input density shaped by the closed-loop response.
 
 The separate 1 MHz transient of the transistors, with 0.2 Vppd at the input, gives the gain
-that the model is held to (row model_agreement, at most 0.3 dB). ``signoff sim
-signoff/tsuga.toml model`` on the extracted core gave:
+that the model is held to (row model_agreement, at most 0.3 dB), and the ac at 2.5 MHz, near the
+-3 dB point where the op-amp's gain and the node's load show, gives row model_agreement_2m5 (at
+most 0.1 dB). The CI run of signoff/tsuga.toml on the extracted core gave:
 
-========== ========= ========= ======= ====== ====== ========= ======= ======= =======
-Corner     gain_err  model     dr_db   yield  step   untrimmed trimmed model   model
-           (dB)      gain 1M   (dB)    (%)    (mV)   sigma     max     HD3     pole
-                     (dB)                            (mV)      (mV)    (dBc)   (MHz)
-========== ========= ========= ======= ====== ====== ========= ======= ======= =======
-tt         0.022     11.34     67.5    100    0.953  0.570     1.10    -91.2   2.44
-slow_cold  0.025     11.09     68.6    100    0.862  0.572     1.03    -91.3   2.04
-slow_hot   0.030     11.01     66.6    100    1.149  0.594     1.03    -87.8   1.97
-fast_hot   0.018     11.52     66.8    100    1.030  0.570     1.17    -89.4   2.96
-skew_hot   0.021     11.52     66.7    100    1.074  0.583     1.19    -86.5   2.90
-========== ========= ========= ======= ====== ====== ========= ======= ======= =======
+========== ========= ========= ========= ============= ======= ========= ======= ======= =======
+Corner     gain_err  gain_err  model     dr_db         yield   untrimmed trimmed model   model
+           1 MHz     2.5 MHz   gain 1M   12 / 18 dB    (%)     sigma     max     HD3     pole
+           (dB)      (dB)      (dB)      (dB)                  (mV)      (mV)    (dBc)   (MHz)
+========== ========= ========= ========= ============= ======= ========= ======= ======= =======
+tt         0.009     0.034     11.43     67.4 / 64.5   100     0.570     1.10    -90.9   2.64
+slow_cold  0.010     0.035     11.21     68.4 / 65.6   100     0.572     1.03    -90.9   2.21
+slow_hot   0.013     0.041     11.14     66.4 / 63.5   100     0.594     1.14    -87.4   2.12
+fast_hot   0.007     0.031     11.59     66.7 / 63.8   100     0.570     1.17    -89.1   3.21
+skew_hot   0.008     0.036     11.59     66.6 / 63.7   100     0.583     1.25    -86.3   3.15
+========== ========= ========= ========= ============= ======= ========= ======= ======= =======
 
-The model and the benches agree where they overlap. The hd3 bench reads -90.9, -90.8, -87.3,
--89.1 and -86.1 dBc at 0.8 Vppd in the same corner order, within 0.5 dB of the cubic fitted at
-lower swings. The ac bench's bandwidth is 2.48, 2.08, 2.00, 3.03 and 2.97 MHz, 1 to 2% above
-the model's, which leaves out the op-amp's input capacitance. The model's noise over 0.1 to
-2.5 MHz is 34.0 uVrms at tt against the noise bench's 33.3. The trim bench's ten samples at tt
-have an rms untrimmed offset of 0.70 mV against the model's 0.57 mV sigma, which ten samples
-cannot tell apart. The model trims at the corner's own temperature, while the trim rows trim at
-27 C.
+The model and the benches agree where they overlap. The hd3 bench reads -90.6, -90.4, -86.9,
+-88.8 and -85.8 dBc at 0.8 Vppd in the same corner order, within 0.5 dB of the cubic fitted at
+lower swings. The ac bench's bandwidth is 2.66, 2.22, 2.14, 3.24 and 3.18 MHz, within 1% of the
+model's. Before the model read the feedback block's netlist it typed in the elements, and once
+Cf went to 1.4 pF its 1 MHz gain error rose from 0.02 to 0.10 dB. The model's noise over 0.1
+to 2.5 MHz is 34.0 uVrms at tt against the noise bench's 33.3. The trim bench's ten samples at
+tt have an rms untrimmed offset of about 0.7 mV against the model's 0.57 mV sigma, which ten
+samples cannot tell apart. The model trims at the corner's own temperature, while the trim rows
+trim at 27 C.
 
 Trim logic through OpenROAD
 ---------------------------
@@ -319,21 +333,49 @@ Patch                            Fails                  Slip
 ================================ ====================== ===========================================
 sar_rising_edge.patch            logic_bench            The SAR acts on the comparator's deciding
                                                         edge, so it uses the previous decision.
-feedback_cap_crossed.patch       phase_margin           Each Cf returns to the opposite output.
-                                                        Gain and bandwidth still pass at tt on
-                                                        the schematic, so only the stability
-                                                        bench can catch it.
+feedback_cap_crossed.patch       phase_margin           Each Cf returns to the opposite output
+                                                        (spice/feedback.sp). Gain and bandwidth
+                                                        still pass at tt (12.01 dB, 3.50 MHz),
+                                                        so only the stability bench catches it
+                                                        (-92.7 deg).
 opamp_input_trunk_mirrored.patch lvs (opamp)            The inp trunk of the layout is drawn at
                                                         the inn trunk's place, shorting the pair's
                                                         gates.
 dac_reference_halved.patch       model_trim_step        The DAC reference mirror has two unit
                                                         elements instead of four, so every cell
                                                         carries twice its current. The model's
-                                                        step goes from 1.03 to 2.03 mV at
-                                                        fast_hot and its largest trimmed offset
-                                                        from 1.17 to 1.61 mV, while the yield
-                                                        stays at 100%.
+                                                        step goes from 0.95 to 1.88 mV at tt.
+                                                        The row reads the short model_step
+                                                        bench (18 s a corner), so the fault no
+                                                        longer reruns the whole model bench.
+sar_reset_values.patch           logic_bench            The SAR comes out of reset with done,
+                                                        limit, sign and magnitude 15 set. The
+                                                        bench reports 9 failures.
 ================================ ====================== ===========================================
+
+CPU time
+--------
+
+CI ran in 1441 s on 8 cores from a clean clone, with signoff/tsuga.toml (1405 s) and
+signoff/opamp.toml (47 s) side by side, against 1715 to 2020 s before the changes below. Each
+bench's CPU time at tt, one thread, from its own run:
+
+=================================== ============ ===============================================
+Bench                               CPU at tt    Note
+=================================== ============ ===============================================
+trim, one sample                    62.5 s       the record runs to 12 us for the mode step
+                                                 (57.6 s to 9 us)
+ac, stability, noise, hd3, 18 dB    106 s        together, per corner
+trim_dac                            32 to 37 s   was 5 s; it now solves the amplifier's
+                                                 operating point for the held node voltage
+startup, three ibias cases          33 s         was 48 s for one case at 5 ns steps
+model                               245 s        was 227 s; it now also runs the comparator deck
+model_step                          18.5 s       the planted DAC fault reruns only this
+comparator                          5 s          was 3 s; two transients for the latch gains
+sar                                 2.8 s        31 cases and the reset test
+=================================== ============ ===============================================
+
+The faults check took 47 s, against 618 s when the DAC fault reran the whole model bench.
 
 Failures met and their fixes
 ----------------------------
@@ -384,7 +426,8 @@ Mirrors 20 to 30% high
 DAC output resistance
    With the steering switch alone as the cascode, a first-stage node saw 0.8 to 1 Mohm from the DAC,
    because the long NMOS elements have an Early voltage of 6 to 12 V and the switches sit in triode.
-   Each half now has a weak-inversion cascode, which gives 5.3 Mohm or more at every corner.
+   Each half now has a weak-inversion cascode, which gives 5.2 Mohm or more at every corner
+   (5.28 Mohm at slow_cold with the outputs held at the first-stage node).
 
 DAC element longer than the model
    The DAC's unit elements were drawn 11 um long, past the 10 um limit of the kit's lv model. They
@@ -556,3 +599,21 @@ Flow run in parallel by a parent make
    "No rule to make target 2_1_floorplan.sdc": the parent's -j reached the flow's own Makefile
    through MAKEFLAGS, and that Makefile makes its .sdc files as a side effect of the .odb rules.
    flow/run.sh now clears MAKEFLAGS before it starts the flow.
+
+Trim DAC bench with the amplifier powered
+   Holding the DAC's outputs at the first-stage node needs the amplifier's operating point in
+   the same deck. With the amplifier kept powered through the full-scale step, the transient
+   stopped at slow_hot at 0.2 us with "timestep too small" in a feedback resistor, because the
+   1 ps code edge drove the step down. The amplifier now has its own supply, which is turned
+   off with ibias once the operating point has given the node voltage.
+
+Gain pin left undriven in the start-up bench
+   The start-up bench has its own supply ramp and did not include the bench file that drives
+   gain_hi, so the gain-step gates' driver had a floating input. It now ramps with the supply
+   from the gain_hi parameter, and a row runs the 18 dB mode.
+
+A measure named error read as an ngspice error
+   The comparator deck measures vectors named error_high and error_low, and the deck runner
+   took any line that starts with "error" as ngspice's own error. It now matches the word error
+   alone, with tests for both cases.
+
