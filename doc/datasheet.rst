@@ -682,6 +682,12 @@ that point and the falling edge that samples them.
      -
      -
      - one full period
+   * - Output settled after gain_hi changes
+     -
+     - 0.06
+     - 2
+     - µs
+     - to 1 mV, trim runs at 27 C
 
 Typical performance
 -------------------
