@@ -684,10 +684,10 @@ that point and the falling edge that samples them.
      - one full period
    * - Output settled after gain_hi changes
      -
-     - 0.06
+     -
      - 2
      - µs
-     - to 1 mV, trim runs at 27 C
+     - to 1 mV; at most 0.06 µs in the trim runs at 27 C
 
 Typical performance
 -------------------
