@@ -697,19 +697,24 @@ bench and corner into build/plots/<bench>/<corner>/ and then ``doc/plots.py``. E
 the histogram simulates the extracted op-amp core with the other blocks as schematics, the same
 netlist as the table above.
 
-Closed-loop gain and phase at the five corners (ac bench, 10 kHz to 100 MHz). The dashed lines
-mark the 1.8 and 3.6 MHz limits of the -3 dB bandwidth, and a dot marks each corner's -3 dB
+Closed-loop gain and phase at the five corners (ac bench, 10 kHz to 100 MHz), in the 12 dB mode
+(solid) and the 18 dB mode (dashed, gain_hi high). The grey lines mark the 1.8 and 3.6 MHz
+limits of the -3 dB bandwidth, which hold in both modes, and a dot marks each curve's -3 dB
 point.
 
 .. image:: closed_loop.png
 
-Input-referred noise density at tt and at slow_hot, the worst corner for noise (noise bench).
-The solid part is the 0.1 to 2.5 MHz band of the noise row.
+Input-referred noise density at tt and at slow_hot, the worst corner for noise (noise bench),
+in the 12 dB mode (solid) and the 18 dB mode (dashed). The shaded span is the 0.1 to 2.5 MHz band
+of the noise rows, and each curve is dotted outside it. The 18 dB mode has less input noise
+because its input resistance is halved.
 
 .. image:: input_noise.png
 
 HD3 at 1 MHz against output swing at tt and at skew_hot, the worst corner for HD3 (hd3 bench
-with ``--at out_vppd=0.2,0.4,0.6,0.8,1.0,1.2``). The 0.8 Vppd point is the hd3 row's.
+with ``--at out_vppd=0.2,0.4,0.6,0.8,1.0,1.2``), in the 12 dB mode (solid) and the 18 dB mode
+(dashed). The 0.8 Vppd point is the hd3 and hd3_high rows'. The 18 dB mode reads about 4 dB
+worse, mostly because its loop gain is 5.1 dB lower (noise gain 9 against 5).
 
 .. image:: hd3_swing.png
 

@@ -177,35 +177,42 @@ def closed_loop(runs, out):
 
 
 def input_noise(runs, out):
-    folders = {corner: run_folder(runs, "noise", corner) for corner in NOISE_CORNERS}
+    """Both gain modes at tt and slow_hot: 12 dB solid, 18 dB (gain_hi = 1) dashed."""
+    modes = (("", "-"), ("_gain_hi_1", "--"))
+    folders = {(corner, mode): run_folder(runs, "noise", corner, mode)
+               for corner in NOISE_CORNERS for mode, _ in modes}
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    for corner, folder in folders.items():
-        band = read_columns(folder / "noise_input.txt", "frequency", ("inoise_spectrum",))
-        wide = read_columns(folder / "noise_input_wide.txt", "frequency", ("inoise_spectrum",))
-        total = read_figures(folder / "run.log", ("in_uvrms",))["in_uvrms"]
-        colour = COLOURS[corner]
-        shown = (wide["frequency"] >= 1e4) & (wide["frequency"] <= 1e7)
-        axis.semilogx(wide["frequency"][shown], wide["inoise_spectrum"][shown] * 1e9, color=colour,
-                      linestyle=":", linewidth=0.9)
-        axis.semilogx(band["frequency"], band["inoise_spectrum"] * 1e9, color=colour,
-                      label=f"{corner}, {total:.1f} uVrms over the band")
+    for corner in NOISE_CORNERS:
+        totals, lines = [], []
+        for mode, style in modes:
+            folder = folders[(corner, mode)]
+            band = read_columns(folder / "noise_input.txt", "frequency", ("inoise_spectrum",))
+            wide = read_columns(folder / "noise_input_wide.txt", "frequency", ("inoise_spectrum",))
+            totals.append(read_figures(folder / "run.log", ("in_uvrms",))["in_uvrms"])
+            colour = COLOURS[corner]
+            shown = (wide["frequency"] >= 1e4) & (wide["frequency"] <= 1e7)
+            axis.semilogx(wide["frequency"][shown], wide["inoise_spectrum"][shown] * 1e9, color=colour,
+                          linestyle=":", linewidth=0.9)
+            lines += axis.semilogx(band["frequency"], band["inoise_spectrum"] * 1e9, color=colour,
+                                   linestyle=style)
+        lines[0].set_label(f"{corner}, {totals[0]:.1f} and {totals[1]:.1f} uVrms over the band")
     axis.axvspan(*NOISE_BAND_HZ, color="0.92", zorder=0)
     axis.set_xlim(1e4, 1e7)
     axis.set_ylim(bottom=0)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input noise (nV/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, title="corner, at 12 and 18 dB", title_fontsize=7)
     label = one_netlist(folders.values())
-    axis.set_title(f"Input-referred noise density, {label}, tt and slow_hot", fontsize=9)
+    axis.set_title(f"Input-referred noise density, 12 dB solid, 18 dB dashed, {label}", fontsize=9)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, Path(out) / "input_noise.png",
-           f"signoff sim noise, {label}, row's band 0.1 to 2.5 MHz shaded")
+           f"signoff sim noise at tt and slow_hot, {label}, row's band 0.1 to 2.5 MHz shaded")
 
 
-def hd3_points(runs, corner, swings):
+def hd3_points(runs, corner, swings, mode=""):
     """(measured swing, HD3) of each run of the sweep, in the order of the swings asked for."""
-    folders = [run_folder(runs, "hd3", corner, f"_out_vppd_{swing}") for swing in swings]
+    folders = [run_folder(runs, "hd3", corner, f"{mode}_out_vppd_{swing}") for swing in swings]
     points = []
     for swing, folder in zip(swings, folders):
         values = read_figures(folder / "post.log", ("hd3_dbc", "vout_vppd"))
@@ -216,29 +223,30 @@ def hd3_points(runs, corner, swings):
 
 
 def hd3_swing(runs, out, swings):
+    """Both gain modes at tt and skew_hot: 12 dB solid, 18 dB (gain_hi = 1) dashed."""
     if str(SWING_VPPD) not in swings:
         raise ValueError(f"the sweep must hold {SWING_VPPD} Vppd, the row's swing")
     figure, axis = plt.subplots(figsize=(6, 3.5))
     folders = []
     for corner in HD3_CORNERS:
-        corner_folders, points = hd3_points(runs, corner, swings)
-        folders += corner_folders
         colour = COLOURS[corner]
-        axis.plot(points[:, 0], points[:, 1], "o-", color=colour, markersize=4, label=corner)
-        row = points[swings.index(str(SWING_VPPD))]
-        axis.annotate(f"{row[1]:.1f} dBc", row, textcoords="offset points", xytext=(6, -10 if corner == "tt" else 6),
-                      fontsize=7, color=colour)
+        for mode, style, marker in (("", "-", "o"), ("_gain_hi_1", "--", "s")):
+            corner_folders, points = hd3_points(runs, corner, swings, mode)
+            folders += corner_folders
+            row = points[swings.index(str(SWING_VPPD))]
+            axis.plot(points[:, 0], points[:, 1], marker=marker, linestyle=style, color=colour,
+                      markersize=4, label=f"{corner}, {'18' if mode else '12'} dB: {row[1]:.1f} dBc")
     axis.axhline(HD3_LIMIT_DBC, color="tab:red", linestyle="--", linewidth=0.9, label="limit -60 dBc")
     axis.axhline(HD3_STRETCH_DBC, color="tab:red", linestyle=":", linewidth=0.9, label="stretch -66 dBc")
     axis.axvline(SWING_VPPD, color="0.5", linestyle="--", linewidth=0.8)
     axis.set_xlabel("Output swing (Vppd)")
     axis.set_ylabel("HD3 (dBc)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper left")
+    axis.legend(fontsize=7, loc="lower right", title=f"at {SWING_VPPD} Vppd", title_fontsize=7)
     label = one_netlist(folders)
-    axis.set_title(f"HD3 at 1 MHz against output swing, {label}, tt and skew_hot", fontsize=9)
+    axis.set_title(f"HD3 at 1 MHz against swing, 12 dB solid, 18 dB dashed, {label}", fontsize=9)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    finish(figure, Path(out) / "hd3_swing.png", f"signoff sim hd3 --at out_vppd=..., {label}")
+    finish(figure, Path(out) / "hd3_swing.png", f"signoff sim hd3 --at out_vppd=... at tt and skew_hot, {label}")
 
 
 def trim_search(runs, out):
