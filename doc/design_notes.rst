@@ -356,8 +356,8 @@ sar_reset_values.patch           logic_bench            The SAR comes out of res
 CPU time
 --------
 
-CI ran in 1441 s on 8 cores from a clean clone, with signoff/tsuga.toml (1405 s) and
-signoff/opamp.toml (47 s) side by side, against 1715 to 2020 s before the changes below. Each
+CI ran in 1405 s on 8 cores from a clean clone, with signoff/tsuga.toml (1370 s) and
+signoff/opamp.toml (46 s) side by side, against 1715 to 2020 s before the changes below. Each
 bench's CPU time at tt, one thread, from its own run:
 
 =================================== ============ ===============================================
@@ -375,7 +375,7 @@ comparator                          5 s          was 3 s; two transients for the
 sar                                 2.8 s        31 cases and the reset test
 =================================== ============ ===============================================
 
-The faults check took 47 s, against 618 s when the DAC fault reran the whole model bench.
+The faults check took 44 s, against 618 s when the DAC fault reran the whole model bench.
 
 Failures met and their fixes
 ----------------------------

@@ -75,7 +75,7 @@ The feedback network, bias, trim DAC, comparator and logic cells are schematics 
 wire loads. signoff's table labels every row "met on the schematic" because those blocks are
 schematics, although the core in every run is the extracted one. The offset rows draw 10
 mismatch samples at each of their corners. Both configurations ended in SIGNOFF PASS, and the
-run took 1441 s on 8 cores.
+run took 1405 s on 8 cores.
 
 The 12 dB mode (gain_hi low), the specification's rows:
 
