@@ -55,10 +55,15 @@ xdut inp inn outp outn ibias clk trim_en gstep rst_n code_load code_in0 code_in1
 + code0 code1 code2 code3 code4 done limit vdd 0 tsuga
 """
 
+# rst_n falls just after time zero, because Icarus never sees a reset held from time zero
+# (spice/logic.sp)
+RESET = """
+vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 22n 0 0.3u 0 0.302u {vdd})
+"""
+
 # Seven clock periods: the SAR clears, takes the sign, decides four bits and rounds. Then the
 # code stays, and gain_hi steps to 18 dB at 9 us.
-TRIM = """
-vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 22n 0 0.3u 0 0.302u {vdd})
+TRIM = RESET + """
 vtrim trim_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 8u {vdd} 8.002u 0)
 vstep gstep 0 pwl(0 0 9u 0 9.002u {vdd})
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 7)
@@ -101,8 +106,7 @@ wrdata mode_vocm.txt vocm
 """
 
 # The stored code goes in by one clk pulse with code_load high and trim_en low
-HOLD = """
-vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 22n 0 0.3u 0 0.302u {vdd})
+HOLD = RESET + """
 vtrim trim_en 0 0
 vstep gstep 0 0
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u 1)
