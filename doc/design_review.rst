@@ -221,6 +221,7 @@ Review of the drawn core, the model and the logic
 The landed design was probed after the drawn core, the model and the flow had landed: a
 clean-clone CI run, operating points at the five corners, the core extracted again, and the
 SAR bench, the reset test and the model's tests run against mutants. No binding row failed.
+The findings keep their names from that review (R5 to R9, B3) beside their numbers here.
 R4 (supply straps sized by resistance) belongs to the drawing of the other blocks and is not
 covered yet.
 
@@ -233,7 +234,7 @@ covered yet.
      - Severity
      - Fix
      - Covered by
-   * - 20
+   * - 20 (R5)
      - With the reset values changed to done = 1, sign = 1, magnitude = 15 and limit = 1, the
        SAR bench reported no failure and the reset test no unknown output. No case asserted
        rst_n during a search or after done. With trim_en dropped after the sixth falling edge
@@ -246,7 +247,7 @@ covered yet.
        exactly what code shows.
      - Rows logic_bench, logic_reset and logic_reset_values (sar bench, 31 cases), and the
        planted fault sar_reset_values.patch, which gives 9 failures.
-   * - 21
+   * - 21 (R6)
      - The 1 MHz gain error stayed within the 0.3 dB row with an ideal op-amp, with the loop
        term doubled and with the GBW divided by 3, and the model's tests passed with the op-amp
        gain doubled or halved and with the summing-node capacitance doubled.
@@ -256,7 +257,7 @@ covered yet.
        closed-loop ac at 2.5 MHz.
      - Row model_agreement_2m5 (at most 0.1 dB at the five corners) and
        tests/test_model.py, which fails on each of those mutants.
-   * - 22
+   * - 22 (R7)
      - The offset test set a_beta to 0, so swapping Id/gm for gm/Id took the untrimmed sigma
        from 0.57 to 14.6 mV and no test or row failed.
      - medium
@@ -264,7 +265,7 @@ covered yet.
        on its limit rate.
      - Rows model_untrimmed_sigma (at most 2 mV) and model_limit_rate (at most 0.27%), and
        the current-factor test, which fails on the swapped, halved and dropped term.
-   * - 23
+   * - 23 (R8)
      - Rin, Rf, Cf and a 20 fF summing-node load were typed into the model bench, so a changed
        Cf moved the transistors' pole and not the model's. The comparator's latch gain and
        noise were design-time constants, and its PMOS latch pair was left out.
@@ -275,7 +276,7 @@ covered yet.
        the comparator's own deck, which prints both latch gains and a noise estimate, and the
        comparator offset has the PMOS latch term.
      - The model rows at the five corners, and the test that a changed Cf moves model_pole.
-   * - 24
+   * - 24 (R9)
      - The DAC switch's comment claimed 5 mV of drop at 0.5 V. The DAC bench held its outputs
        at vdd/2 + 50 mV instead of at the first-stage node. The start-up bench turned ibias on
        before the supply only. The headroom bench printed two swings under one name.
@@ -287,7 +288,7 @@ covered yet.
        tone_vppd_high.
      - Rows dac_dnl and dac_cm_current, startup, startup_ramp and startup_late, and
        headroom_swing_low and headroom_swing_high, at their corners.
-   * - 25
+   * - 25 (B3)
      - CI took 2020 s on 8 cores, 618 s of it in the faults check, because the model's fault
        reran the whole model bench at five corners.
      - medium

@@ -131,7 +131,8 @@ The model bench (benches/model.py with model/tsuga_model.py) takes its parameter
 runs of the extracted core, the feedback block's netlist and the comparator's deck at each
 corner, and is compared with a separate 1 MHz transient and a closed-loop ac of the
 transistors. The trim step comes from its own short bench (model_step). The flow bench takes
-rtl/sar.sv through the stock OpenROAD flow. Figures from the same run:
+rtl/sar.sv through the stock OpenROAD flow. Figures from the same run, all in the 12 dB mode but
+the dynamic range, which gives both:
 
 | Row | Limit | Result | From |
 |---|---|---|---|
@@ -150,7 +151,10 @@ The drawn core passes signoff's DRC and LVS with no violation (density and anten
 run by signoff on this cell), and has an area of 27,752 um2 and 2,104 fF of wiring capacitance.
 The feedback network, bias, trim DAC and comparator are not drawn yet; their own limits files
 are in signoff/ and no configuration includes them so far.
-[signoff/pending](signoff/pending) lists what is still open, and is empty.
+[signoff/pending](signoff/pending) lists what is still open: no row of signoff/tsuga.toml or
+signoff/opamp.toml, but the two locked rows of the whole macro extracted (signoff/macro.limits.toml)
+and the four blocks whose locked limits files no configuration includes yet, each with its best
+figure where one exists. These are the project's own keys, which signoff does not judge.
 
 ## Tester procedure
 
