@@ -330,7 +330,8 @@ behavioural model's bench, and the trim logic's figures from its OpenROAD flow.
      - ≤ 3 (stretch)
      - extracted, make test
    * - Trim at the end of its range
-     - 16 mV forced at the input, trimmed at 27 C, tt, slow_cold, fast_hot, skew_hot
+     - 16 mV forced at the input, without mismatch, trimmed at 27 C, tt, slow_cold, fast_hot,
+       skew_hot
      -
      - code -15, limit set
      -
@@ -608,6 +609,8 @@ against the half cell.
 4. Give seven clk periods at 1 MHz. done rises after the seventh falling edge.
 5. Read code[4:0] and limit, then take trim_en low and leave clk low. The code is held.
    A part with limit set has an offset beyond the ±15 mV trim range and is rejected.
+   At ss and 1.08 V the trim range ends close to 16 mV. A part's own offset can then leave
+   limit clear with 16 mV forced at the input, and such a part is trimmed normally.
 6. Store the code.
 
 gain_hi stays low from power-up through the trim, and the code serves both gain modes. If

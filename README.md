@@ -120,7 +120,7 @@ The project's own rows in the 12 dB mode, from the same run:
 | Start-up with ibias ramping with the supply, and with ibias 5 us late | at most 10 us each | 1.42 and 0.87 us (slow_hot) |
 | Offset left after the whole circuit's own trim of 5.3 mV | +-2 mV | 0.48 mV (slow_hot) |
 | 7.6 mV forced at the input | code -7 to -9, at most 2 mV left | codes -7 and -8, 0.44 mV (slow_cold) |
-| 16 mV forced at the input | code -15, limit set | code -15, limit set at every corner |
+| 16 mV forced at the input | code -15, limit set | code -15, limit set at every corner, without mismatch |
 | DAC DNL over 10 mismatch samples, tt, outputs at the first-stage node | at most 0.25 LSB | 0.090 LSB |
 | DAC common-mode current change over all codes | at most 0.1 uA | 0.000002 uA (skew_hot) |
 | Comparator decisions at +-0.25 mV, idle current | 0 wrong, at most 100 nA | 0 wrong, 26.8 nA (fast_hot) |
@@ -167,6 +167,8 @@ Trim at 27 C:
    on each falling edge. done rises just after the seventh falling edge.
 5. Read code[4:0] and limit, then take trim_en low and leave clk low. The code is held.
    A set limit means the offset may lie beyond the +-15 mV range, and the part is rejected.
+   At ss and 1.08 V the trim range ends close to 16 mV. A part's own offset can then leave
+   limit clear with 16 mV forced at the input, and such a part is trimmed normally.
 6. Store the code. In service, after power-up with rst_n low, put the stored code on
    code_in[4:0], raise code_load with trim_en low, and give one full clk pulse. The code is
    loaded on its falling edge, done rises and limit clears. No clk edge means no load.
