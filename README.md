@@ -151,10 +151,12 @@ The drawn core passes signoff's DRC and LVS with no violation (density and anten
 run by signoff on this cell), and has an area of 27,752 um2 and 2,104 fF of wiring capacitance.
 The feedback network, bias, trim DAC and comparator are not drawn yet; their own limits files
 are in signoff/ and no configuration includes them so far.
-[signoff/pending](signoff/pending) lists what is still open: no row of signoff/tsuga.toml or
-signoff/opamp.toml, but the two locked rows of the whole macro extracted (signoff/macro.limits.toml)
-and the four blocks whose locked limits files no configuration includes yet, each with its best
-figure where one exists. These are the project's own keys, which signoff does not judge.
+[signoff/pending](signoff/pending) lists what is still open. It holds no row of
+signoff/tsuga.toml or signoff/opamp.toml. It holds the two locked rows of the whole macro
+extracted (signoff/macro.limits.toml), each with its best figure, the four blocks whose locked
+limits files no configuration includes yet, and the two-channel macro tsuga_iq, whose locked
+limits file (signoff/tsuga_iq.limits.toml) is not included either because the macro is not built
+yet. These are the project's own keys, which signoff does not judge.
 
 ## Tester procedure
 
